@@ -1,0 +1,37 @@
+# rind-flash build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BUILD := build
+CELLS := ladder comparator encoder sa_core window bias clock
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+
+.PHONY: all netlists logic test tone signoff clean
+
+include syn/Makefile.inc
+
+all: netlists logic
+
+# Netlist each leaf schematic
+netlists: $(NETLISTS)
+
+$(BUILD)/netlist/%.spice: schematic/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(@D) -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf $(BUILD)
+
+# Measurement tests
+test:
+	python3 -m pytest -q tests
+
+# Tone at the typical corner
+tone: all
+	signoff sim signoff/rind_flash.toml tone --corner tt
+
+# Every configuration, as CI runs it
+signoff: all
+	signoff run signoff/rind_flash.toml

@@ -1,0 +1,100 @@
+rind-flash wake-up bench
+
+.include build/netlist/ladder.spice
+.include build/netlist/comparator.spice
+.include build/netlist/encoder.spice
+.include build/netlist/sa_core.spice
+.include build/netlist/window.spice
+.include build/netlist/bias.spice
+.include build/netlist/clock.spice
+.include build/netlist/slice_ctrl.spice
+.include spice/converter.spice
+.include spice/rind_flash.spice
+
+.param fclk=200e6
+.param period={1/fclk}
+.param receiver=0.9
+.param lsb={2*(vrefp-vrefn)/16}
+.param dc_input={4.5*lsb}
+.param load_on=470n
+.param enable_off=670n
+.param enable_on=720n
+.param load_slices=4
+
+* supply and references
+vsupply vdd 0 {vdd}
+vrefp_source refp_in 0 {vrefp}
+vrefn_source refn_in 0 {vrefn}
+rrefp refp_in refp 10
+rrefn refn_in refn 10
+
+* DC input in the middle of code 12, through 50 ohm per side
+vsigp sigp 0 {vcm+dc_input/2}
+vsign sign 0 {vcm-dc_input/2}
+rsigp sigp inp 50
+rsign sign inn 50
+
+* clock with 50 ps edges through 50 ohm
+vclk clk_in 0 pulse(0 {vdd} {period/2} 50p 50p {period/2-50p} {period})
+rclk clk_in clk 50
+
+* reset, enable, power-down, enable
+vrst rst_in 0 pwl(0 0 10n 0 10.05n {vdd})
+rrst rst_in rst_n 100
+ven en_in 0 pwl(0 0 20n 0 20.05n {vdd} {enable_off} {vdd} {enable_off+50p} 0 {enable_on} 0 {enable_on+50p} {vdd})
+ren en_in en 100
+
+xdut vdd 0 inp inn refp refn clk en rst_n code0 code1 code2 code3 ready rind_flash
+
+* extra rail load after the first ready, off at power-down
+* A bench copy of one slice sets the load to four slices at every corner, so that the count must
+* step to hold the rail. The load is tied to the strap node inside the IP.
+xreplica_source replica_x xdut.vbp vdd vdd sg13_lv_pmos w=80u l=0.2u ng=20
+xreplica_cascode replica_d xdut.vbc replica_x vdd sg13_lv_pmos w=40u l=0.2u ng=10
+vreplica_meter replica_d replica_rail 0
+vreplica_rail replica_rail 0 0.9
+vload load 0 pwl(0 0 {load_on} 0 {load_on+2n} {vdd} {enable_off} {vdd} {enable_off+2n} 0)
+rload_sense load 0 1meg
+bload xdut.rail_core 0 i={load_slices*i(vreplica_meter)*v(load)/vdd}
+
+* code receivers on their own 0.9 V supply
+vreceiver vrx 0 {receiver}
+vclkrx clkrx 0 pulse(0 {receiver} {period/2} 50p 50p {period/2-50p} {period})
+xrx0 rx0 clkrx code0 vrx vrx 0 sg13g2_dfrbpq_1
+xrx1 rx1 clkrx code1 vrx vrx 0 sg13g2_dfrbpq_1
+xrx2 rx2 clkrx code2 vrx vrx 0 sg13g2_dfrbpq_1
+xrx3 rx3 clkrx code3 vrx vrx 0 sg13g2_dfrbpq_1
+cready ready 0 10f
+
+.save v(clk) v(en) v(ready) v(sigp) v(sign) v(xdut.rail) v(load)
+.save v(code0) v(code1) v(code2) v(code3)
+.save v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.s6) v(xdut.s7) v(xdut.s8) v(xdut.s9) v(xdut.s10) v(xdut.s11) v(xdut.s12) v(xdut.s13) v(xdut.s14) v(xdut.s15)
+* KLU solves this size of circuit about a quarter faster than the default solver.
+.options klu
+* Steps between clock edges are capped at 250 ps.
+.tran 250p 1.25u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vin = v(sigp) - v(sign)
+let rail = v(xdut.rail)
+let s0 = v(xdut.s0)
+let s1 = v(xdut.s1)
+let s2 = v(xdut.s2)
+let s3 = v(xdut.s3)
+let s4 = v(xdut.s4)
+let s5 = v(xdut.s5)
+let s6 = v(xdut.s6)
+let s7 = v(xdut.s7)
+let s8 = v(xdut.s8)
+let s9 = v(xdut.s9)
+let s10 = v(xdut.s10)
+let s11 = v(xdut.s11)
+let s12 = v(xdut.s12)
+let s13 = v(xdut.s13)
+let s14 = v(xdut.s14)
+let s15 = v(xdut.s15)
+wrdata wakeup.dat clk en ready vin rail load code0 code1 code2 code3 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
+.endc

@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was read before any circuit was drawn, by readers who had no part in it and worked through
+concrete cases by hand at the worst corner. A second reading added four cases later. Each row gives
+the case that failed, how much it matters, what the design does about it, and the run or test that
+shows it. A row whose run is not built yet names the pending item that holds it.
+
+First reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss_cold the rppd beta multiplier gives 0.58 to 0.77 of the typical slice current. With the
+       converter running, CHARGE took 40 to 67 cycles, a fixed 40-cycle timeout left the rail at
+       0.53 to 0.80 V, TRACK then stepped the held count up, and wake-up took 92 to 123 cycles.
+     - high
+     - The converter clock is stopped in CHARGE, CHARGE ends only on the window, no step is taken
+       before the first in-window sample, the slices are budgeted at 48 uA at ss_cold, and BIAS
+       covers the slew of the slice gate lines.
+     - wakeup row at ss_cold; startup row; slow-charge case of the logic bench (pending)
+   * - 2
+     - At ff_hot an OTA on vdd balances with its output at vdd minus its load's Vsg, while the bleed
+       needs the rail minus its own Vsg. The rail settled 30 to 44 mV high, outside the window, and
+       the count hunted in 64 uA steps.
+     - high
+     - The OTA runs from the rail, and its PMOS load is a scaled replica of the bleed device.
+     - loop bench prints the rail's DC level with 0.1, 3 and 8 slices of bleed; rail and attenuation rows
+   * - 3
+     - At ss_cold, 20 uA short of the load, the rail drifted to the lower threshold and the next burst
+       took it 36 mV from 0.90 V.
+     - high
+     - Crail of 120 pF, a burst of 1.2 pC per clock edge, thresholds at 0.889 and 0.921 V with 1 mV
+       offset sigma, a step on the first sample outside the window, and +2 slices on a low sample.
+     - rail row; window threshold rows with 30 mismatch seeds
+   * - 4
+     - An OTA on vdd ties its supply current to the rail error through its tail's output conductance
+       and its output charge, which costs attenuation.
+     - medium
+     - The OTA runs from the rail, so neither path reaches vdd.
+     - attenuation row
+   * - 5
+     - A late end of CHARGE overshoots the rail to about 0.95 V; a fixed 6-cycle SETTLE then saw high
+       samples and stepped a valid count down on every wake-up.
+     - medium
+     - SETTLE ends on the first in-window sample or after 32 cycles, no step is taken in SETTLE, the
+       enables change at the edge that registers the decision, and the bleed drains the overshoot.
+     - wakeup bench requires the second wake-up to reload the held count
+   * - 6
+     - The slice control as kit cells makes the tone bench about 2,700 PSP devices, and the run
+       30 to 96 minutes on one thread.
+     - medium
+     - The default count lies inside the bleed's range, so the tone needs no calibration steps. The
+       CPU time of every bench is measured and CI is planned from it.
+     - CPU times in the README
+   * - 7
+     - At ss_cold comparator 1's pair A sits at 0.469 V, near threshold, and the input-referred
+       offset of equal pairs grows to about 7.8 mV.
+     - medium
+     - The offset is designed at tap 1 at ss_cold, and pair A's length keeps it in moderate inversion.
+     - offset_sigma row, at tap 1, every corner
+   * - 8
+     - The slices share 0.22 V of headroom at ss_cold, and wide cascodes put 1 to 2 pF between the
+       rail and vdd-side nodes.
+     - medium
+     - The capacitance from the rail to vdd-side nodes is budgeted at 1 pF or less, on and off slices
+       both.
+     - loop bench prints it; attenuation row
+   * - 9
+     - The input slews one LSB in 227 ps while the clock path takes 0.35 to 0.7 ns, so codes compared
+       at the clock pin's edge are 2 to 3 codes off near zero crossings.
+     - medium
+     - The code error is taken at a fitted aperture delay of 0 to 1 ns, which is printed.
+     - function rows; aperture tests of the measurement
+   * - 10
+     - A code bit at 0.90 V into a 1.32 V receiver leaves the receiver's PMOS on at ff_hot, and the
+       supply current follows the code's weight.
+     - medium
+     - The code must be received in a 0.90 V domain or off the IP's supply, and the benches do so.
+     - tone and wakeup benches load the code with registers on a 0.9 V bench supply
+   * - 11
+     - Unrelated 128-sample records exceed a correlation of 0.1 with probability 0.26 at one lag, and
+       this tone makes transition-driven leaks uncorrelated with the weight.
+     - low
+     - One lag only, with the 95th percentile of shuffled records printed beside it. The row is never
+       cited as evidence of attenuation.
+     - correlation row; measurement tests
+   * - 12
+     - The SNDR budget took 24.8 dB for the ideal quantizer and 8 mV for the offset term.
+     - low
+     - The budget uses 24.2 dB and 6.5 mV and closes at 21.6 dB.
+     - SNDR test on the ideal quantizer
+   * - 13
+     - The power table assumed the count rests one slice above the load.
+     - low
+     - The count rests at its default while the bleed takes the surplus.
+     - power row
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A held count of 13 meets a warmer die at the next wake-up, every sample is high, SETTLE times
+       out into TRACK, and a TRACK that may not step never reaches ready.
+     - high
+     - The no-step rule holds in SETTLE only. TRACK steps on every sample outside the window, also
+       after a SETTLE timeout.
+     - the slice control's TRACK state; the logic bench case with too high a held count (pending)
+   * - S2
+     - Inverted codes one cycle late equal the true codes 79 ps later for this tone, so the fitted
+       aperture hides them in every tone row.
+     - high
+     - Latency is defined by the capturing edge and fixed in the tone measurement, and the wake-up
+       bench compares its settled DC code with an ideal quantizer.
+     - settled-code row of the wakeup bench; measurement tests of both cases
+   * - S3
+     - An 8 mV OTA offset moves the rail's rest point by 10 mV, which can put it above the upper
+       threshold, and no run applies mismatch to the rail control or the window.
+     - medium
+     - The rest point is run with mismatch at every corner and must stay inside the window with
+       margin; the window thresholds get their own mismatch rows.
+     - rail rest rows of the loop bench with mismatch seeds; window threshold rows
+   * - S4
+     - The default count of 8 rests inside the bleed's range, so no transistor run makes a slice step
+       and a lost count reloads as the default.
+     - medium
+     - The wake-up bench loads the rail after ready until the count steps, checks the rail through the
+       step, and requires the stepped count after the second wake-up.
+     - count rows and step rail row of the wakeup bench

@@ -1,0 +1,1 @@
+"""rind-flash measurements: spectra, per-cycle charge, correlation and code errors."""

@@ -1,0 +1,46 @@
+"""Signature attenuation and supply figures"""
+
+import numpy as np
+
+from .waveform import MeasurementError
+
+
+def attenuation_db(core_charge, supply_charge):
+    """RMS variation of the core's per-cycle charge over that of the supply pin, about each mean."""
+    core = np.asarray(core_charge, dtype=float)
+    supply = np.asarray(supply_charge, dtype=float)
+    if core.size != supply.size or core.size < 2:
+        raise MeasurementError("the two charge records must be equal and longer than one cycle")
+    core_spread, supply_spread = core.std(), supply.std()
+    if core_spread <= 0:
+        raise MeasurementError("the core's charge does not vary")
+    if supply_spread <= 0:
+        return float("inf")
+    return float(20 * np.log10(core_spread / supply_spread))
+
+
+def trend_per_cycle(charge):
+    """Slope of a straight line fitted to the per-cycle charge, in charge per cycle."""
+    charge = np.asarray(charge, dtype=float)
+    if charge.size < 2:
+        raise MeasurementError("a trend needs two cycles or more")
+    return float(np.polyfit(np.arange(charge.size), charge, 1)[0])
+
+
+def average_power(time, voltage, current, start, stop):
+    """Mean of voltage times current between start and stop, by the trapezoidal rule."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError("the power window lies outside the record")
+    points = np.union1d(time, [start, stop])
+    points = points[(points >= start) & (points <= stop)]
+    power = np.interp(points, time, voltage) * np.interp(points, time, current)
+    return float(np.trapezoid(power, points) / (stop - start))
+
+
+def largest_deviation(time, voltage, start, stop, nominal):
+    """Largest distance of voltage from nominal between start and stop, on raw points and both ends."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError("the window lies outside the record")
+    inside = (time >= start) & (time <= stop)
+    values = np.concatenate([voltage[inside], np.interp([start, stop], time, voltage)])
+    return float(np.max(np.abs(values - nominal)))

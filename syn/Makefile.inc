@@ -1,0 +1,28 @@
+# Slice control synthesis
+
+BUILD ?= build
+PDK_ROOT ?= /opt/pdk
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+SLICE_CTRL_PORTS := clk rst_n en lo hi $(addprefix s,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15) \
+  bleed_hold pd conv_en ready vdd vss
+
+.PHONY: logic
+
+logic: $(BUILD)/logic/slice_ctrl.v $(BUILD)/netlist/slice_ctrl.spice
+
+# Link the typical liberty where the Yosys script expects it
+$(BUILD)/logic/stdcell_typ.lib:
+	@mkdir -p $(@D)
+	ln -sf $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $@
+
+# Synthesise
+$(BUILD)/logic/slice_ctrl.json: rtl/slice_ctrl.sv syn/slice_ctrl.ys $(BUILD)/logic/stdcell_typ.lib
+	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/slice_ctrl.log -s syn/slice_ctrl.ys
+
+$(BUILD)/logic/slice_ctrl.v: $(BUILD)/logic/slice_ctrl.json
+
+# Write the gate netlist as a subcircuit of kit cells
+$(BUILD)/netlist/slice_ctrl.spice: $(BUILD)/logic/slice_ctrl.json syn/json_to_spice.py
+	@mkdir -p $(@D)
+	python3 syn/json_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
+	  --top slice_ctrl --bus slice_on=s --ports "$(SLICE_CTRL_PORTS)"

@@ -1,0 +1,144 @@
+# rind-flash
+
+rind-flash is a 4-bit, 200 MS/s differential flash ADC in IHP SG13G2 whose supply current does not
+reveal its codes. The converter runs from an internal 0.90 V rail. Cascoded PMOS current-source
+slices feed that rail from the supply pin, a 120 pF MIM capacitor holds it, and a bleed PMOS driven
+by a one-stage OTA shunts the surplus to ground. The supply pin therefore sees the slices' constant
+current, while the converter's code-dependent charge circulates between the rail capacitor, the
+converter and ground. A clocked window comparator watches the rail, and the slice control steps the
+slice count only when the rail leaves its window. The technique is current-domain signature
+attenuation, as described by Das et al. in "EM and power SCA-resilient AES-256 through >350x
+current-domain signature attenuation and local lower metal routing" (IEEE JSSC, 2021), applied here
+to a data converter.
+
+```
+ refp refn (bench)      inp inn (50 ohm)          clk   en  rst_n
+     |    |                 |  |                   |     |    |
+  +--v----v--+  tap[1:15] +-v--v---------+ t[15:1] +-------+   +-----------+
+  |  ladder  |----------->| comparator x15|------->|encoder|-->| code[3:0] |  (rail domain)
+  +----------+            +---------------+        | + reg |   +-----------+
+                                  ^ rail            +-------+
+        vdd pin                   |                     ^ rail
+          |        +--------------+---------------------+
+          |        |  rstrap (rail strap)
+  +-------v--------+--+   slice_on[15:0]   +-------------+  lo, hi  +--------+
+  | sa_core: 16 slices|<-------------------| slice_ctrl  |<---------| window |<- rail, refp
+  | bleed, OTA, Crail |  bleed_hold, pd    |  (logic)    |          +--------+
+  +--------^----------+                    +-------------+--> ready, conv_en
+           | vbp, vbc, vbn
+       +---+--+
+       | bias |  (self-biased, start-up, power-down)
+       +------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure comes from the schematic: the core is not drawn yet, so no figure comes from an
+extracted layout, and the real-number model does not exist yet. The rows that are not met, and
+the parts that are not built, are listed in `signoff/pending`, which CI prints.
+
+## Using it
+
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Yosys and `signoff`, the project's
+sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off.
+
+Run the tone at the typical corner, which prints its figures:
+
+```
+make tone
+```
+
+Run the tests of the measurements:
+
+```
+make test
+```
+
+`make all` netlists the schematics and synthesises the slice control into `build/`.
+`signoff sim signoff/rind_flash.toml BENCH --corner CORNER` runs one bench at one corner, and
+`make signoff` runs every check as CI does.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.14 to 1.32 V | supply pin whose current must not reveal the codes |
+| inp, inn | input | 0.6 V common mode, up to 0.6 Vppd | analog input, driven through 50 ohm per side |
+| refp, refn | input | 0.75 V, 0.45 V | ladder ends; refp also sets the rail |
+| clk | input | 0 to vdd, 200 MHz | sample clock |
+| en | input | 0 to vdd | 1 runs, 0 powers down and holds the slice count |
+| rst_n | input | 0 to vdd | reset, active low, sets the slice count to 8 |
+| code0 to code3 | output | 0 to 0.90 V | binary code, code0 the LSB |
+| ready | output | 0 to vdd | high once the rail is in its window and the codes are valid |
+
+The code is registered on the rising edge of clk. The code of a sample taken at one rising edge
+is captured by the output register at the next rising edge, so the latency is one cycle, counted
+to the capturing edge. No code counts before ready rises.
+
+You must receive code0 to code3 in a 0.90 V domain, or with logic whose supply is not the IP's
+vdd pin. A 1.2 V receiver on vdd draws a static current from each high bit and reveals the Hamming
+weight of the code. The testbenches load the code with flip-flops on a separate 0.9 V supply.
+
+## Operation
+
+After reset the slice count is 8. When en rises, the slice control synchronises it, starts the
+bias (BIAS, 12 cycles), turns on all 16 slices with the converter clock stopped and the bleed held
+off until the window no longer reads low (CHARGE), then reloads the held count and starts the
+converter (SETTLE). SETTLE ends on the first sample inside the window, or after 32 cycles. In
+TRACK the count steps by +2 on a sample below the window and by -1 on one above it, followed by 8
+cycles of lockout, and ready rises after 4 consecutive samples inside the window. When en falls the
+rail is discharged, the bias stops and the count is held for the next wake-up.
+
+The window thresholds are 0.889 V and 0.921 V on the rail. The window samples the rail at the
+falling edge of clk, where the rail has recovered from the converter's burst, and the slice
+control registers the decision at the next rising edge.
+
+## Blocks
+
+| Block | Source | Domain |
+|---|---|---|
+| ladder | `schematic/ladder.sch` | refp to refn |
+| comparator | `schematic/comparator.sch` | rail |
+| encoder | `schematic/encoder.sch` | rail |
+| sa_core | `schematic/sa_core.sch` | vdd to rail |
+| window | `schematic/window.sch` | vdd |
+| bias | `schematic/bias.sch` | vdd |
+| clock | `schematic/clock.sch` | rail and vdd |
+| slice_ctrl | `rtl/slice_ctrl.sv`, synthesised by `syn/slice_ctrl.ys` | vdd |
+| converter array | `spice/converter.spice` | rail |
+| top level | `spice/rind_flash.spice` | all |
+
+The leaf blocks are xschem schematics, netlisted with the kit's xschemrc. The levels above them are
+SPICE with estimated wire loads (the kit's `cparasitic`). The slice control is synthesised with
+Yosys to the kit's standard cells, and `syn/json_to_spice.py` writes its gate netlist as a SPICE
+subcircuit, so that the benches simulate it on the kit's transistors and its current counts at
+the supply pin.
+
+## Testbenches
+
+| Bench | Deck | What it does |
+|---|---|---|
+| tone | `benches/tone.sp` | whole IP, reset, wake-up, 128 cycles of a 98.4375 MHz tone at -1 dBFS after ready |
+| wakeup | `benches/wakeup.sp` | whole IP, wake-up with a DC input in the middle of code 12, a rail load after ready that makes the count step, power-down and a second wake-up |
+| offset | `benches/offset.sp` | one comparator at tap 1 with a slow input staircase, run over 30 mismatch seeds |
+| window | `benches/window.sp` | window thresholds on a slow rail staircase, run over 30 mismatch seeds |
+| loop | `benches/loop.sp` | sa_core with bias and a DC load, loop broken at the OTA output, 0.1, 3 and 8 slices of bleed |
+| startup | `benches/startup.sp` | bias with sa_core as its load, enable step and 10 us supply ramp |
+
+The tone and wakeup benches write their waveforms to the run folder, and the measurements in
+`measure/` compute the figures from the raw time points. Per-cycle charges are integrated from one
+rising clock edge to the next with the trapezoidal rule. The converter's charge is the current
+through the rail strap `rstrap`, and the supply charge is the current into the vdd pin. The
+largest code error compares each code with an ideal quantizer of the input at its clock edge plus
+an aperture delay, which is fitted between 0 and 1 ns and printed.
+
+CPU_TABLE
+
+## Open items
+
+`signoff/pending` lists every row that is not met and every part of the design that is not built
+yet, each with its reason. CI runs `signoff run` on every configuration in `signoff/` and prints
+that list. Design failures met so far, with their causes and fixes, are in `doc/design_notes.md`,
+and the review of the plan is in `doc/design_review.rst`.
