@@ -53,8 +53,6 @@ cready ready 0 10f
 
 .save v(clk) v(ready) v(sigp) v(sign) i(vsupply) @r.xdut.rstrap[i] v(vdd) v(xdut.rail)
 .save v(code0) v(code1) v(code2) v(code3)
-* KLU solves this size of circuit about a quarter faster than the default solver.
-.options klu
 * Steps between clock edges are capped at 250 ps, fine enough for the tone and the charge records.
 .tran 250p 1.1u
 

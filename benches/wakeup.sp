@@ -69,8 +69,6 @@ cready ready 0 10f
 .save v(clk) v(en) v(ready) v(sigp) v(sign) v(xdut.rail) v(load)
 .save v(code0) v(code1) v(code2) v(code3)
 .save v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.s6) v(xdut.s7) v(xdut.s8) v(xdut.s9) v(xdut.s10) v(xdut.s11) v(xdut.s12) v(xdut.s13) v(xdut.s14) v(xdut.s15)
-* KLU solves this size of circuit about a quarter faster than the default solver.
-.options klu
 * Steps between clock edges are capped at 250 ps.
 .tran 250p 1.25u
 

@@ -33,7 +33,29 @@ to a data converter.
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Corner | Figure | Run |
+|---|---|---|---|---|
+| function_typical: largest code error | 1 LSB | tt | 1 LSB (aperture 0.82 ns) | tone at tt |
+| sndr | 21 dB or more | tt | 25.0 dB | tone at tt |
+| attenuation | 26 dB or more | tt | 35.1 dB (converter 120 fC RMS per cycle, supply pin 2.1 fC) | tone at tt |
+| rail: largest distance from 0.90 V | 30 mV | tt | 7.0 mV | tone at tt |
+| power | 3.0 mW | tt | 1.69 mW | tone at tt |
+| correlation (stretch) | 0.1 | tt | 0.025 (shuffled 95th percentile 0.179) | tone at tt |
+| wakeup | 80 cycles | tt | 71 cycles | wakeup at tt |
+| offset_sigma | 8 mV | tt, ss_cold, ff_hot | 5.27, 5.03, 6.75 mV | offset, 30 seeds at each corner |
+| phase_margin | 45 degrees | tt, ss_cold, ff_hot | 56.3, 49.7, 62.2 degrees | loop at each corner |
+| bias_startup | 100 ns | tt, ss_cold, ff_hot | 39.7, 73.5, 21.7 ns | startup at each corner |
+| window threshold sigma, lower and upper | 1 mV | tt | 0.68, 0.78 mV | window, 30 seeds |
+| window threshold sigma, lower and upper | 1 mV | ss_cold | 0.64, 0.78 mV | window, 30 seeds |
+| window threshold sigma, lower and upper | 1 mV | ff_hot | 0.72, 0.79 mV | window, 30 seeds |
+
+Each run is a `signoff sim` of the named bench on the schematic, made while the design was built
+(the code-error and wake-up runs with the slice control acting as kit cells). The wake-up at tt
+also reloads the stepped count (16 slices) after power-down and settles to the ideal code of its
+DC input. Two figures of that run miss the project's own rows: the rail falls 40 mV below 0.90 V
+while a 4-slice load steps on after ready, and the loop's rest point lies outside the window with
+0.1 or 8 slices of bleed. Both are listed in `signoff/pending`. CI's `signoff run` repeats every
+row at every corner, and its report is the record for the corners that this table does not show.
 
 Every figure comes from the schematic: the core is not drawn yet, so no figure comes from an
 extracted layout, and the real-number model does not exist yet. The rows that are not met, and
@@ -134,7 +156,22 @@ through the rail strap `rstrap`, and the supply charge is the current into the v
 largest code error compares each code with an ideal quantizer of the input at its clock edge plus
 an aperture delay, which is fitted between 0 and 1 ns and printed.
 
-CPU_TABLE
+The CPU time of each bench at tt, on one ngspice thread:
+
+| Bench | CPU time at tt |
+|---|---|
+| tone (1.1 us of the whole IP, about 2,700 devices) | 64 min, run with the KLU solver |
+| wakeup (1.25 us of the whole IP) | 69 min, with steps capped at 50 ps; the deck now caps them at 250 ps |
+| offset (one run) | 17 s |
+| window (one run) | 84 to 95 s |
+| loop | 4 s |
+| startup | 12 s |
+
+The decks use ngspice's default solver. KLU was about a quarter faster in a short comparison, but
+it failed the operating point of the wake-up at ss_cold, so the tone's figure above is low by about
+that much. The slice control alone costs about 658 s of CPU per simulated microsecond as kit
+cells. CI runs the tone and wake-up benches at three corners each, in parallel with the mismatch
+runs, on eight cores; from the figures above it was estimated at 90 to 100 minutes.
 
 ## Open items
 

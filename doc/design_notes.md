@@ -17,6 +17,38 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | Phase margin 16 to 20 degrees with a longer bleed | L of 0.3 to 0.5 um narrowed the rest spread but loaded the OTA output with the bleed's gate | Bleed at 200 um by 0.2 um |
 | C_p read as 1.9 pF | Exciting vdd also moved the bias lines, whose transconductance read as capacitance | The reference copy's bias lines follow the excited supply |
 
+## Ladder, comparator and window
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A StrongARM that always resolved one way (over 48 mV offset) | Pair B's kick pulled refb down through the tap's 937 ohm while inn saw 50 ohm | 1 pF cap_cmim on every tap and 251 ohm segments |
+| StrongARM offset sigma of 12.9 mV at ss_cold | At 0.90 V and -20 C the integration gain was about 1, so the latch's NMOS offset reached the input almost undivided | Double-tail latch with weak first-stage tails and its own latch tail (5.0 mV at ss_cold) |
+| Hysteresis in the comparator | A NAND set-reset latch loaded the two outputs differently with its state | NOR latch on outputs that rest low |
+| No trip found, or a stale output, in a few mismatch seeds of the offset bench | One reset cycle, and a fine pass that was too narrow | Two reset cycles, and each pass spans plus and minus 6 steps of the next |
+| A StrongARM on the window divider could not reach 1 mV sigma | NMOS inputs of 100 um2 kick a 12 kohm tap by tens of mV, and PMOS inputs barely conduct at 1.14 V and -20 C with gates at 0.75 V | Static preamp with 160 um2 input devices ahead of the latch |
+| Window taps lagged (8 ns pole) and were kicked by 13 mV | The divider's resistance against the preamp's gate capacitance | cap_cmim compensation from the rail to each tap and from each tap to vss |
+| Window bench failed its own comparisons | `<` and `>` in a `let` of the ngspice control language redirect to files | `lt` and `gt` |
+
+## Whole converter
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The rail fell to 0.851 V in SETTLE after the first wake-up at tt, and the count stepped twice (8 to 12) before ready | The converter draws 2.1 pC per cycle from the rail, against 1.2 pC budgeted, and the OTA and divider 0.11 mA against 0.05 mA, so 8 slices no longer cover the load at tt | Open: the wake-up still meets its row; the comparators' charge and the default count are to be revisited |
+| The rail fell 40 mV below 0.90 V when a 4-slice load stepped on after ready | The count can only step +2 once every 9 cycles, while the bleed had only 2 slices of surplus to give up | Open, listed in signoff/pending |
+
+## Slice control
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Enable and set flops left unmapped | The kit has only a reset flop | `dfflegalize` to reset flops before `dfflibmap` |
+| Every output reported undriven | The kit cells were unknown black boxes to Yosys | Read the Liberty file with `-lib` first |
+| Bracketed port names in the gate netlist | `splitnets -ports` | Dropped; the netlist writer renames bus bits to s0 to s15 |
+| One cycle with pd high while slices, conv_en and ready were still on | pd came from the synchroniser while the state cleared one edge later | A `run` flop, which costs one cycle of wake-up |
+| A slice enable could glitch low from CHARGE to SETTLE | Two state bits changed at once | States encoded so that one bit changes at each phase change |
+| ready could rise on an out-of-window fourth sample | The ready term lacked the window | ready needs the fourth sample in the window too |
+| First netlist of 1,182 transistors | A separate counter per phase and a 5-bit count | One free-running timer, end counts compared on their set bits, a 4-bit count of slices minus one (1,068 transistors) |
+| Attenuation of 9.5 dB in the first tone at tt | The timer kept counting after ready, and the logic's supply charge repeated with a period of 4 cycles (40 fC RMS per cycle, uncorrelated with the code) | The timer holds while ready is high and no lockout runs |
+
 ## Benches
 
 | Failure | Cause | Fix |
