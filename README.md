@@ -52,9 +52,9 @@ to a data converter.
 Each run is a `signoff sim` of the named bench on the schematic, made while the design was built
 (the code-error and wake-up runs with the slice control acting as kit cells). The wake-up at tt
 also reloads the stepped count (16 slices) after power-down and settles to the ideal code of its
-DC input. Two figures of that run miss the project's own rows: the rail falls 40 mV below 0.90 V
-while a 4-slice load steps on after ready, and the loop's rest point lies outside the window with
-0.1 or 8 slices of bleed. Both are listed in `signoff/pending`. CI's `signoff run` repeats every
+DC input. Two figures miss the project's own rows: in that run the rail falls 40 mV below 0.90 V
+while a 4-slice load steps on after ready, and in the loop bench the rail's rest point lies outside
+the window with 0.1 or 8 slices of bleed. Both are listed in `signoff/pending`. CI's `signoff run` repeats every
 row at every corner, and its report is the record for the corners that this table does not show.
 
 Every figure comes from the schematic: the core is not drawn yet, so no figure comes from an
@@ -132,7 +132,10 @@ control registers the decision at the next rising edge.
 | converter array | `spice/converter.spice` | rail |
 | top level | `spice/rind_flash.spice` | all |
 
-The leaf blocks are xschem schematics, netlisted with the kit's xschemrc. The levels above them are
+The leaf blocks are xschem schematics, netlisted with the kit's xschemrc. They are the sources of
+record and are edited in xschem or as text. Their first versions were typed out from device lists by
+small one-off scripts that placed each device, its labels and its sizing note, and those scripts are
+not kept. The levels above them are
 SPICE with estimated wire loads (the kit's `cparasitic`). The slice control is synthesised with
 Yosys to the kit's standard cells, and `syn/json_to_spice.py` writes its gate netlist as a SPICE
 subcircuit, so that the benches simulate it on the kit's transistors and its current counts at
