@@ -33,29 +33,30 @@ to a data converter.
 
 ## Results
 
-| Row | Limit | Corner | Figure | Run |
+| Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical: largest code error | 1 LSB | tt | 1 LSB (aperture 0.82 ns) | tone at tt |
-| sndr | 21 dB or more | tt | 25.0 dB | tone at tt |
-| attenuation | 26 dB or more | tt | 35.1 dB (converter 120 fC RMS per cycle, supply pin 2.1 fC) | tone at tt |
-| rail: largest distance from 0.90 V | 30 mV | tt | 7.0 mV | tone at tt |
-| power | 3.0 mW | tt | 1.69 mW | tone at tt |
-| correlation (stretch) | 0.1 | tt | 0.025 (shuffled 95th percentile 0.179) | tone at tt |
-| wakeup | 80 cycles | tt | 71 cycles | wakeup at tt |
-| offset_sigma | 8 mV | tt, ss_cold, ff_hot | 5.27, 5.03, 6.75 mV | offset, 30 seeds at each corner |
-| phase_margin | 45 degrees | tt, ss_cold, ff_hot | 56.3, 49.7, 62.2 degrees | loop at each corner |
-| bias_startup | 100 ns | tt, ss_cold, ff_hot | 39.7, 73.5, 21.7 ns | startup at each corner |
-| window threshold sigma, lower and upper | 1 mV | tt | 0.68, 0.78 mV | window, 30 seeds |
-| window threshold sigma, lower and upper | 1 mV | ss_cold | 0.64, 0.78 mV | window, 30 seeds |
-| window threshold sigma, lower and upper | 1 mV | ff_hot | 0.72, 0.79 mV | window, 30 seeds |
+| function: largest code error | 1 LSB | 1 LSB (aperture 0.82 ns) | no figure | 1 LSB (aperture 0.74 ns) |
+| sndr | 21 dB or more | 25.0 dB | no figure | 24.7 dB |
+| attenuation | 26 dB or more | 35.1 dB | no figure | -4.9 dB, missed |
+| rail: largest distance from 0.90 V | 30 mV | 7.0 mV | no figure | 17.6 mV |
+| power | 3.0 mW | 1.69 mW | | |
+| correlation (stretch) | 0.1 | 0.016 (shuffled 95th percentile 0.180) | no figure | 0.070 (0.172) |
+| wakeup | 80 cycles | 68 cycles | ready after about 116 cycles, missed | 48 cycles |
+| offset_sigma, 30 seeds | 8 mV | 5.27 mV | 5.03 mV | 6.75 mV |
+| phase_margin | 45 degrees | 56.3 | 49.7 | 62.2 |
+| bias_startup | 100 ns | 39.7 ns | 73.5 ns | 21.7 ns |
+| window threshold sigma, lower and upper, 30 seeds | 1 mV | 0.68, 0.78 mV | 0.64, 0.78 mV | 0.72, 0.79 mV |
+| rail rest margin to the window, 10 seeds | 5 mV or more | missed | missed | -32.7 mV worst, missed |
+| rail through a 4-slice load step after ready | 30 mV | 32.3 mV, missed | no figure | 40.9 mV, missed |
 
-Each run is a `signoff sim` of the named bench on the schematic, made while the design was built
-(the code-error and wake-up runs with the slice control acting as kit cells). The wake-up at tt
-also reloads the stepped count (16 slices) after power-down and settles to the ideal code of its
-DC input. Two figures miss the project's own rows: in that run the rail falls 40 mV below 0.90 V
-while a 4-slice load steps on after ready, and in the loop bench the rail's rest point lies outside
-the window with 0.1 or 8 slices of bleed. Both are listed in `signoff/pending`. CI's `signoff run` repeats every
-row at every corner, and its report is the record for the corners that this table does not show.
+Every figure above comes from the schematic, in CI's `signoff run` of the configuration
+`signoff/rind_flash.toml` on commit 8b40db6 (76 minutes on eight cores), with the slice control
+simulated as kit cells in the whole-IP benches. At ss_cold the wake-up takes about 116 cycles,
+because eight slices of 42.8 uA do not carry the converter's 2.1 pC per cycle and the count must
+climb first, so the tone's record after ready is too short and the wake-up bench's first wake-up
+is not ready before its load step. At ff_hot the count moves during the tone, which costs the
+attenuation there. The wake-up at tt and ff_hot settles to the ideal code of its DC input and
+reloads the stepped count after power-down. Every miss is listed in `signoff/pending`.
 
 Every figure comes from the schematic: the core is not drawn yet, so no figure comes from an
 extracted layout, and the real-number model does not exist yet. The rows that are not met, and
@@ -174,7 +175,7 @@ The decks use ngspice's default solver. KLU was about a quarter faster in a shor
 it failed the operating point of the wake-up at ss_cold, so the tone's figure above is low by about
 that much. The slice control alone costs about 658 s of CPU per simulated microsecond as kit
 cells. CI runs the tone and wake-up benches at three corners each, in parallel with the mismatch
-runs, on eight cores; from the figures above it was estimated at 90 to 100 minutes.
+runs, on eight cores, and took 76 minutes.
 
 ## Open items
 

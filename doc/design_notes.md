@@ -34,6 +34,8 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | Failure | Cause | Fix |
 |---|---|---|
 | The rail fell to 0.851 V in SETTLE after the first wake-up at tt, and the count stepped twice (8 to 12) before ready | The converter draws 2.1 pC per cycle from the rail, against 1.2 pC budgeted, and the OTA and divider 0.11 mA against 0.05 mA, so 8 slices no longer cover the load at tt | Open: the wake-up still meets its row; the comparators' charge and the default count are to be revisited |
+| Wake-up of about 116 cycles at ss_cold, so the tone's record after ready is too short there | Eight slices of 42.8 uA are well short of the converter's load at ss_cold, and the count climbs in +2 steps with 8-cycle lockouts before ready | Open, listed in signoff/pending |
+| Attenuation of -4.9 dB at ff_hot | The supply charge drifts by 2.1 fC per cycle through the record, so the count moves during the tone | Open, listed in signoff/pending |
 | The rail fell 40 mV below 0.90 V when a 4-slice load stepped on after ready | The count can only step +2 once every 9 cycles, while the bleed had only 2 slices of surplus to give up | Open, listed in signoff/pending |
 
 ## Slice control
