@@ -56,11 +56,11 @@ because eight slices of 42.8 uA do not carry the converter's 2.1 pC per cycle an
 climb first, so the tone's record after ready is too short and the wake-up bench's first wake-up
 is not ready before its load step. At ff_hot the count moves during the tone, which costs the
 attenuation there. The wake-up at tt and ff_hot settles to the ideal code of its DC input and
-reloads the stepped count after power-down. Every miss is listed in `signoff/pending`.
+reloads the stepped count after power-down.
 
-Every figure comes from the schematic: the core is not drawn yet, so no figure comes from an
-extracted layout, and the real-number model does not exist yet. The rows that are not met, and
-the parts that are not built, are listed in `signoff/pending`, which CI prints.
+No figure comes from an extracted layout, because the core is not drawn yet, and none from the
+real-number model, which does not exist yet. The rows that are not met, and the parts that are
+not built, are listed in `signoff/pending`, which CI prints.
 
 ## Using it
 
