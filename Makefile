@@ -6,7 +6,7 @@ BUILD := build
 CELLS := ladder comparator encoder sa_core window bias clock
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists logic test tone signoff clean
+.PHONY: all netlists logic test tone signoff crossed clean
 
 include syn/Makefile.inc
 
@@ -35,3 +35,19 @@ tone: all
 # Every configuration, as CI runs it
 signoff: all
 	signoff run signoff/rind_flash.toml
+
+# Short benches at the crossed corners, outside CI
+CROSSED := signoff/crossed/rind_flash_crossed.toml
+CROSSED_CORNERS := ss_hv_cold ff_lv_hot ss_cold_bcs ff_hot_wcs
+CROSSED_WAKEUP := ff_lv_hot
+
+crossed: all
+	@mkdir -p $(BUILD)/crossed
+	@for corner in $(CROSSED_CORNERS); do \
+	  echo "crossed: short benches at $$corner"; \
+	  signoff sim $(CROSSED) loop startup offset window --corner $$corner --samples 1 \
+	    --out $(BUILD)/crossed/$$corner 2>&1 | tee $(BUILD)/crossed/$$corner.log | grep -E '^row|Error' || true; \
+	done
+	@echo "crossed: whole-IP wake-up at $(CROSSED_WAKEUP)"
+	@signoff sim $(CROSSED) wakeup --corner $(CROSSED_WAKEUP) --out $(BUILD)/crossed/wakeup \
+	  2>&1 | tee $(BUILD)/crossed/wakeup.log | grep -E '^row|Error' || true

@@ -2,82 +2,113 @@ rind-flash bleed loop stability and rail rest point
 .include build/netlist/bias.spice
 .include build/netlist/sa_core.spice
 
+* reference step first: bleed held, rail forced, no load
+.param hold=1 rforce=1m rbreak=1e12 surplus=0 slice=0
+
 * supplies and references
+vdd vdd 0 {vdd}
 vrefp refp 0 {vrefp}
 von on 0 {vdd}
 voff off 0 0
+vhold hold 0 {hold*vdd}
 
-* reference copy with the rail forced and the bleed held off
-vddr vddr 0 {vdd} ac 0
-vslicer vddr vddsr 0
-xcorer vddsr 0 railr refp vbpr vbcr vbnr on on on on on on on on off off off off off off off off
-+ on off otar gater sa_core
-
-* bias lines of the first case, moving with vddr so that only the rail's own coupling is seen
-bvbp vbpr 0 v={v(vddr) - v(vddl) + v(vbp1)}
-bvbc vbcr 0 v={v(vddr) - v(vddl) + v(vbc1)}
-bvbn vbnr 0 v={v(vbn1)}
-vforce railr 0 0.905
-
-* one loop for each bleed current, broken at the OTA output
-.subckt loopcase vdd refp on off rail out gate vbp vbc vbn
+* one loop, broken at the OTA output; the slice current is read at the core's supply
+* In the reference step rbreak leaves the bleed gate to the hold switch alone.
 xbias vdd 0 off vbp vbc vbn bias
-xcore vdd 0 rail refp vbp vbc vbn on on on on on on on on off off off off off off off off
-+ off off out gate sa_core
-.ends
+vslice vdd vcore 0
+xcore vcore 0 rail refp vbp vbc vbn on on on on on on on on off off off off off off off off
++ hold off off out gate sa_core
+rbreak gate gatep {rbreak}
+vprobe gatep out dc 0 ac 0
+iprobe 0 out dc 0 ac 0
 
-xcase1 vddl refp on off rail1 out1 gate1 vbp1 vbc1 vbn1 loopcase
-xcase2 vddl refp on off rail2 out2 gate2 vbp2 vbc2 vbn2 loopcase
-xcase3 vddl refp on off rail3 out3 gate3 vbp3 vbc3 vbn3 loopcase
-vddl vddl 0 {vdd}
-vprobe1 gate1 out1 dc 0 ac 0
-vprobe2 gate2 out2 dc 0 ac 0
-vprobe3 gate3 out3 dc 0 ac 0
-iprobe1 0 out1 dc 0 ac 0
-iprobe2 0 out2 dc 0 ac 0
-iprobe3 0 out3 dc 0 ac 0
+* copy for the rail's capacitance to the supply side, rail forced and bleed held off
+* Its bias lines move with its own supply, so that only the rail's coupling is seen.
+vddr vddr 0 {vdd} ac 0
+xcorer vddr 0 railr refp vbpr vbcr vbnr on on on on on on on on off off off off off off off off
++ on off off otar gater sa_core
+bvbp vbpr 0 v={v(vddr) - v(vdd) + v(vbp)}
+bvbc vbcr 0 v={v(vddr) - v(vdd) + v(vbc)}
+bvbn vbnr 0 v={v(vbn)}
+vforcer railr 0 0.905
 
-* converter load leaving 0.1, 3 and 8 slices to the bleed
-bload1 rail1 0 i={i(vforce) - 0.1*i(vslicer)/8}
-bload2 rail2 0 i={i(vforce) - 3*i(vslicer)/8}
-bload3 rail3 0 i={i(vforce) - 8*i(vslicer)/8}
+* rail forcing for the reference step
+vforce force 0 0.905
+rforce rail force {rforce}
+
+* converter load leaving the swept number of slices to the bleed
+vslices slices 0 0.1
+bload rail 0 i={surplus - v(slices)*slice}
 
 .control
+* surplus and slice current of this very instance
 op
-let rail_dc_0p1_v = v(rail1)
-let rail_dc_3_v = v(rail2)
-let rail_dc_8_v = v(rail3)
-let slice_ua = i(vslicer)/8*1e6
-let surplus_ua = i(vforce)*1e6
+let slice_a = i(vslice)/8
+let surplus_a = i(vforce)
+let slice_ua = slice_a*1e6
+let surplus_ua = surplus_a*1e6
 echo slice_ua = $&slice_ua
 echo surplus_ua = $&surplus_ua
 
-* voltage injection
-alter vprobe1 acmag=1
-alter vprobe2 acmag=1
-alter vprobe3 acmag=1
-ac dec 40 1k 10g
-let tv1 = -v(out1)/v(gate1)
-let tv2 = -v(out2)/v(gate2)
-let tv3 = -v(out3)/v(gate3)
+* rail capacitance to the supply side
+alter vddr acmag=1
+ac lin 1 10meg 10meg
+let cp_ff = abs(imag(i(vforcer)))/(2*pi*1e7)*1e15
+echo cp_ff = $&cp_ff
 
-* current injection
-alter vprobe1 acmag=0
-alter vprobe2 acmag=0
-alter vprobe3 acmag=0
-alter iprobe1 acmag=1
-alter iprobe2 acmag=1
-alter iprobe3 acmag=1
+* release the rail and the bleed, and load the rail
+alterparam hold=0
+alterparam rforce=1e12
+alterparam rbreak=1m
+alterparam surplus=$&op1.surplus_a
+alterparam slice=$&op1.slice_a
+reset
+
+* loop gain at 0.1, 3 and 8 slices, voltage then current injection
+alter vslices dc=0.1
+op
+let r = v(rail)
+set rail_0p1 = "$&r"
+alter vprobe acmag=1
 ac dec 40 1k 10g
-let il1 = -i(vprobe1)
-let il2 = -i(vprobe2)
-let il3 = -i(vprobe3)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1k 10g
+alter iprobe acmag=0
+alter vslices dc=3
+op
+let r = v(rail)
+set rail_3 = "$&r"
+alter vprobe acmag=1
+ac dec 40 1k 10g
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1k 10g
+alter iprobe acmag=0
+alter vslices dc=8
+op
+let r = v(rail)
+set rail_8 = "$&r"
+alter vprobe acmag=1
+ac dec 40 1k 10g
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1k 10g
+alter iprobe acmag=0
+
+* combine the injections (Tian); ac1 is the capacitance run, then a voltage and a current run per case
+let tv1 = -ac2.v(out)/ac2.v(gatep)
+let tv2 = -ac4.v(out)/ac4.v(gatep)
+let tv3 = -ac6.v(out)/ac6.v(gatep)
+let il1 = -ac3.i(vprobe)
+let il2 = -ac5.i(vprobe)
+let il3 = -ac7.i(vprobe)
 let ti1 = (1 - il1)/il1
 let ti2 = (1 - il2)/il2
 let ti3 = (1 - il3)/il3
-let t1 = (ac1.tv1*ti1 - 1)/(ac1.tv1 + ti1 + 2)
-let t2 = (ac1.tv2*ti2 - 1)/(ac1.tv2 + ti2 + 2)
-let t3 = (ac1.tv3*ti3 - 1)/(ac1.tv3 + ti3 + 2)
+let t1 = (tv1*ti1 - 1)/(tv1 + ti1 + 2)
+let t2 = (tv2*ti2 - 1)/(tv2 + ti2 + 2)
+let t3 = (tv3*ti3 - 1)/(tv3 + ti3 + 2)
 let g1 = db(t1)
 let g2 = db(t2)
 let g3 = db(t3)
@@ -98,22 +129,26 @@ echo pm_3_deg = $&pm2
 echo pm_8_deg = $&pm3
 let phase_margin_deg = min(pm1, min(pm2, pm3))
 echo phase_margin_deg = $&phase_margin_deg
+echo rail_dc_0p1_v = $rail_0p1
+echo rail_dc_3_v = $rail_3
+echo rail_dc_8_v = $rail_8
 
-* rail capacitance to the supply side
-alter iprobe1 acmag=0
-alter iprobe2 acmag=0
-alter iprobe3 acmag=0
-alter vddr acmag=1
-ac lin 1 10meg 10meg
-let cp_ff = abs(imag(i(vforce)))/(2*pi*1e7)*1e15
-echo cp_ff = $&cp_ff
-
-echo rail_dc_0p1_v = $&op1.rail_dc_0p1_v
-echo rail_dc_3_v = $&op1.rail_dc_3_v
-echo rail_dc_8_v = $&op1.rail_dc_8_v
-let lo = min(op1.rail_dc_0p1_v, min(op1.rail_dc_3_v, op1.rail_dc_8_v))
-let hi = max(op1.rail_dc_0p1_v, max(op1.rail_dc_3_v, op1.rail_dc_8_v))
-let rail_rest_margin_mv = 1000*min(lo - 0.889, 0.921 - hi)
-echo rail_rest_margin_mv = $&rail_rest_margin_mv
+* rest point against bleed current
+* The rest point rises with the bleed current; a crossing is read as the count of sweep points below it.
+dc vslices 0 10 0.02
+let rest = v(rail)
+let points = length(rest)
+let below_lo = rest lt 0.897
+let below_hi = rest lt 0.913
+let inner_lo_slices = 0.02*(mean(below_lo)*points - 0.5)
+let inner_hi_slices = 0.02*(mean(below_hi)*points - 0.5)
+let inner_lo_slices = max(0, min(10, inner_lo_slices))
+let inner_hi_slices = max(0, min(10, inner_hi_slices))
+let inner_span_slices = inner_hi_slices - inner_lo_slices
+let rail_offset_mv = 1000*(rest[200] - 0.905)
+echo inner_lo_slices = $&inner_lo_slices
+echo inner_hi_slices = $&inner_hi_slices
+echo inner_span_slices = $&inner_span_slices
+echo rail_offset_mv = $&rail_offset_mv
 .endc
 .end

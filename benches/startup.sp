@@ -3,11 +3,11 @@ rind-flash bias start-up with slice loads
 .include build/netlist/sa_core.spice
 
 * bias and core with all sixteen slices on, rail held by a source
-.subckt startcase vdd pd rail
+.subckt startcase vdd pd rail boost
 vsense vdd vcore 0
 xbias vdd 0 pd vbp vbc vbn bias
 xcore vcore 0 rail refp vbp vbc vbn vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd pd ota gate sa_core
++ vdd pd boost ota gate sa_core
 vrefp refp 0 {vrefp}
 .ends
 
@@ -15,13 +15,18 @@ vrefp refp 0 {vrefp}
 vdda vdda 0 {vdd}
 vpd pdsrc 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
 rpd pdsrc pda 1k
-xena vdda pda raila startcase
+xena vdda pda raila 0 startcase
 vraila raila 0 0.905
 
 * supply ramp from zero over 10 us with pd low
 vddb vddb 0 pwl(0 0 10u {vdd})
-xramp vddb 0 railb startcase
+xramp vddb 0 railb 0 startcase
 brailb railb 0 v={0.905*v(vddb)/vdd}
+
+* enable step as above, then CHARGE with the boost from 400 to 480 ns while the rail climbs to 0.905 V
+vboost boostc 0 pwl(0 0 400n 0 400.1n {vdd} 480n {vdd} 480.1n 0)
+xbst vdda pda railc boostc startcase
+vrailc railc 0 pwl(0 0 400n 0 480n 0.905)
 
 .control
 tran 0.2n 11.5u 0 2n
@@ -43,5 +48,13 @@ echo ramp_start_ns = $&ramp_start_ns
 echo bias_start_ns = $&bias_start_ns
 echo slice_current_ua = $&slice_current_ua
 echo slice_current_ramp_ua = $&slice_current_ramp_ua
+
+* bias lines after the boost, against the case without it
+let dvbp = 1000*abs(v(xbst.vbp) - v(xena.vbp))
+let dvbc = 1000*abs(v(xbst.vbc) - v(xena.vbc))
+meas tran boost_vbp_peak_mv max dvbp from=400n to=1u
+meas tran boost_vbc_peak_mv max dvbc from=400n to=1u
+meas tran boost_vbp_after_200ns_mv max dvbp from=680n to=1u
+meas tran boost_vbc_after_200ns_mv max dvbc from=680n to=1u
 .endc
 .end

@@ -35,10 +35,16 @@ vclk clk_in 0 pulse(0 {vdd} {period/2} 50p 50p {period/2-50p} {period})
 rclk clk_in clk 50
 
 * reset, then enable
-vrst rst_in 0 pwl(0 0 10n 0 10.05n {vdd})
+vrst rst_in 0 pwl(0 0 4n 0 4.05n {vdd})
 rrst rst_in rst_n 100
-ven en_in 0 pwl(0 0 20n 0 20.05n {vdd})
+ven en_in 0 pwl(0 0 10n 0 10.05n {vdd})
 ren en_in en 100
+
+* time since ready, in ns
+* The run ends 131 cycles after ready, so that no corner simulates idle cycles.
+btimer 0 since i={1e-12 * 1e9 * max(0.5 * (1 + tanh((v(ready) - vdd/2) / 0.02)), 0.5 * (1 + tanh((v(since) - 0.5) / 0.05)))}
+csince since 0 1p
+rsince since 0 1g
 
 xdut vdd 0 inp inn refp refn clk en rst_n code0 code1 code2 code3 ready rind_flash
 
@@ -51,19 +57,47 @@ xrx2 rx2 clkrx code2 vrx vrx 0 sg13g2_dfrbpq_1
 xrx3 rx3 clkrx code3 vrx vrx 0 sg13g2_dfrbpq_1
 cready ready 0 10f
 
-.save v(clk) v(ready) v(sigp) v(sign) i(vsupply) @r.xdut.rstrap[i] v(vdd) v(xdut.rail)
+.save v(clk) v(ready) v(sigp) v(sign) i(vsupply) @r.xdut.rstrap[i] v(vdd) v(xdut.rail) v(since)
 .save v(code0) v(code1) v(code2) v(code3)
+.save v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.s6) v(xdut.s7) v(xdut.s8) v(xdut.s9) v(xdut.s10) v(xdut.s11) v(xdut.s12) v(xdut.s13) v(xdut.s14) v(xdut.s15)
 * Steps between clock edges are capped at 250 ps, fine enough for the tone and the charge records.
+* The stop time only bounds a wake-up that fails.
 .tran 250p 1.1u
+
+* solver and tolerances
+* The wake-up runs at reltol 1e-3, as the wake-up bench does, and the record from ready on at
+* 1e-4, which the per-cycle charges need. KLU is about a seventh faster than the default solver.
+.option klu reltol=1e-3
 
 .control
 set wr_singlescale
 set wr_vecnames
+stop when v(ready) > 0.5
 run
+delete all
+option reltol=1e-4
+stop when v(since) > 655
+resume
 let vin = v(sigp) - v(sign)
 let isupply = -i(vsupply)
 let icore = @r.xdut.rstrap[i]
 let vsupply = v(vdd)
 let rail = v(xdut.rail)
-wrdata tone.dat clk ready vin isupply icore vsupply rail code0 code1 code2 code3
+let s0 = v(xdut.s0)
+let s1 = v(xdut.s1)
+let s2 = v(xdut.s2)
+let s3 = v(xdut.s3)
+let s4 = v(xdut.s4)
+let s5 = v(xdut.s5)
+let s6 = v(xdut.s6)
+let s7 = v(xdut.s7)
+let s8 = v(xdut.s8)
+let s9 = v(xdut.s9)
+let s10 = v(xdut.s10)
+let s11 = v(xdut.s11)
+let s12 = v(xdut.s12)
+let s13 = v(xdut.s13)
+let s14 = v(xdut.s14)
+let s15 = v(xdut.s15)
+wrdata tone.dat clk ready vin isupply icore vsupply rail code0 code1 code2 code3 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 .endc

@@ -16,10 +16,11 @@ rind-flash wake-up bench
 .param receiver=0.9
 .param lsb={2*(vrefp-vrefn)/16}
 .param dc_input={4.5*lsb}
-.param load_on=470n
-.param enable_off=670n
-.param enable_on=720n
-.param load_slices=4
+.param load_slices=6
+.param load_delay=30
+.param load_ramp=80
+.param load_hold=80
+.param power_down=100
 
 * supply and references
 vsupply vdd 0 {vdd}
@@ -38,24 +39,40 @@ rsign sign inn 50
 vclk clk_in 0 pulse(0 {vdd} {period/2} 50p 50p {period/2-50p} {period})
 rclk clk_in clk 50
 
-* reset, enable, power-down, enable
-vrst rst_in 0 pwl(0 0 10n 0 10.05n {vdd})
+* time since the first ready, in ns
+* The bench times its load and its power-down from ready, so that no corner simulates idle
+* cycles. Once started, the timer keeps running through the power-down.
+btimer 0 since i={1e-12 * 1e9 * max(0.5 * (1 + tanh((v(ready) - vdd/2) / 0.02)), 0.5 * (1 + tanh((v(since) - 0.5) / 0.05)))}
+csince since 0 1p
+rsince since 0 1g
+
+* reset, enable, then power-down and a second enable timed from ready
+.param off_at={load_delay+load_ramp+load_hold}
+.param on_at={load_delay+load_ramp+load_hold+power_down}
+vrst rst_in 0 pwl(0 0 4n 0 4.05n {vdd})
 rrst rst_in rst_n 100
-ven en_in 0 pwl(0 0 20n 0 20.05n {vdd} {enable_off} {vdd} {enable_off+50p} 0 {enable_on} 0 {enable_on+50p} {vdd})
+venable enable 0 pwl(0 0 10n 0 10.05n {vdd})
+ben en_in 0 v={v(enable) * (1 - 0.5 * (tanh((v(since) - off_at) / 0.02) - tanh((v(since) - on_at) / 0.02)))}
 ren en_in en 100
 
 xdut vdd 0 inp inn refp refn clk en rst_n code0 code1 code2 code3 ready rind_flash
 
 * extra rail load after the first ready, off at power-down
-* A bench copy of one slice sets the load to four slices at every corner, so that the count must
-* step to hold the rail. The load is tied to the strap node inside the IP.
+* A bench copy of one slice sets the load in slices of each corner. It ramps to six slices, more
+* than the bleed's surplus at ready, at a rate that one +2 step per lockout can follow, so the count
+* must step. The load is tied to the strap node inside the IP.
 xreplica_source replica_x xdut.vbp vdd vdd sg13_lv_pmos w=80u l=0.2u ng=20
 xreplica_cascode replica_d xdut.vbc replica_x vdd sg13_lv_pmos w=40u l=0.2u ng=10
 vreplica_meter replica_d replica_rail 0
 vreplica_rail replica_rail 0 0.9
-vload load 0 pwl(0 0 {load_on} 0 {load_on+2n} {vdd} {enable_off} {vdd} {enable_off+2n} 0)
-rload_sense load 0 1meg
-bload xdut.rail_core 0 i={load_slices*i(vreplica_meter)*v(load)/vdd}
+bload_gate load 0 v={vdd * 0.5 * (tanh((v(since) - load_delay) / 0.02) - tanh((v(since) - off_at) / 0.02))}
+rload_gate load 0 1meg
+bload xdut.rail_core 0 i={load_slices * i(vreplica_meter) * min(1, max(0, (v(since) - load_delay) / load_ramp)) * v(load) / vdd}
+
+* time since the second ready, in ns
+btail 0 tail i={1e-12 * 1e9 * 0.5 * (1 + tanh((v(ready) - vdd/2) / 0.02)) * 0.5 * (1 + tanh((v(since) - on_at - 5) / 0.5))}
+ctail tail 0 1p
+rtail tail 0 1g
 
 * code receivers on their own 0.9 V supply
 vreceiver vrx 0 {receiver}
@@ -66,18 +83,24 @@ xrx2 rx2 clkrx code2 vrx vrx 0 sg13g2_dfrbpq_1
 xrx3 rx3 clkrx code3 vrx vrx 0 sg13g2_dfrbpq_1
 cready ready 0 10f
 
-.save v(clk) v(en) v(ready) v(sigp) v(sign) v(xdut.rail) v(load)
+.save v(clk) v(en) v(ready) v(sigp) v(sign) v(xdut.rail) v(load) v(xdut.conv_en) v(since) v(tail)
 .save v(code0) v(code1) v(code2) v(code3)
 .save v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.s6) v(xdut.s7) v(xdut.s8) v(xdut.s9) v(xdut.s10) v(xdut.s11) v(xdut.s12) v(xdut.s13) v(xdut.s14) v(xdut.s15)
-* Steps between clock edges are capped at 250 ps.
-.tran 250p 1.25u
+* The run ends 12 cycles after the second ready; the stop time only bounds a wake-up that fails.
+.tran 250p 1.2u
+
+* tolerance
+* Its figures are cycles, codes, counts and millivolts, which reltol 1e-3 gives as 5e-4 does.
+.option reltol=1e-3
 
 .control
 set wr_singlescale
 set wr_vecnames
+stop when v(tail) > 60
 run
 let vin = v(sigp) - v(sign)
 let rail = v(xdut.rail)
+let conv_en = v(xdut.conv_en)
 let s0 = v(xdut.s0)
 let s1 = v(xdut.s1)
 let s2 = v(xdut.s2)
@@ -94,5 +117,5 @@ let s12 = v(xdut.s12)
 let s13 = v(xdut.s13)
 let s14 = v(xdut.s14)
 let s15 = v(xdut.s15)
-wrdata wakeup.dat clk en ready vin rail load code0 code1 code2 code3 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
+wrdata wakeup.dat clk en ready vin rail load conv_en code0 code1 code2 code3 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 .endc

@@ -136,7 +136,7 @@ Second reading
      - medium
      - The rest point is run with mismatch at every corner and must stay inside the window with
        margin; the window thresholds get their own mismatch rows.
-     - rail rest rows of the loop bench with mismatch seeds; window threshold rows
+     - ota_offset and inner_window rows of the loop bench with mismatch seeds; window threshold rows
    * - S4
      - The default count of 8 rests inside the bleed's range, so no transistor run makes a slice step
        and a lost count reloads as the default.
@@ -144,3 +144,99 @@ Second reading
      - The wake-up bench loads the rail after ready until the count steps, checks the rail through the
        step, and requires the stepped count after the second wake-up.
      - count rows and step rail row of the wakeup bench
+
+Review of the first cut
+-----------------------
+
+The first cut was run at the three corners and read as netlists, and the revised rail control was
+then read again by hand from the first cut's measured figures. The numbering follows on from the
+first reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The converter draws 2.1 pC a cycle against 1.2 pC budgeted, and the OTA and divider 78 to
+       159 uA against 50 uA, while a slice gives 42.8, 64.7 or 96.9 uA. A default count of 8 is short
+       at tt and ss_cold, and the wake-up at ss_cold took about 116 cycles.
+     - high
+     - The default count is 12, a boost of about 1 mA charges the rail in CHARGE only, and the count
+       is searched before ready.
+     - wakeup row at every corner
+   * - 15
+     - The rest point droops by 30 to 47 mV from 0.1 to 8 slices of bleed inside a window 32 mV
+       wide, and moves 5 to 7 mV sigma with the OTA's mismatch, so the count could stop with the rail
+       at a threshold and step during a record (-4.9 dB of attenuation at ff_hot).
+     - high
+     - The droop serves as the bleed-current sensor. Inner thresholds (0.897 and 0.913 V) apply
+       before ready and outer ones after it, so that a record starts with bleed current in hand each
+       way. The OTA's input pair is enlarged for 2 mV sigma at the rail.
+     - tone_count_steps and attenuation rows; ota_offset and inner_window rows of the loop bench
+   * - 16
+     - Slice enables decoded from a binary count on 200 um lines could glitch on a step that changes
+       several bits.
+     - medium
+     - The count is a thermometer register, and each enable is one gate of two phase flops and its
+       own count bit.
+     - wakeup bench through the count's steps; step rail row
+   * - 17
+     - The phase margin was 49.7 degrees at ss_cold on the schematic, before extraction loads the
+       OTA's output.
+     - medium
+     - The schematic must hold 50 degrees at every corner and bleed current.
+     - loop_margin row (schematic); phase_margin row
+   * - 18
+     - A rerun of the tone on another machine of the same kind did not finish in the bench's
+       115-minute limit, and the window's 90 mismatch runs cost 2.3 CPU hours, so a slower machine
+       would fail CI's limit.
+     - high
+     - The whole-IP benches end 132 cycles (tone) or 12 cycles (wake-up) after ready and time their
+       load and power-down from ready, so that no corner simulates idle cycles. The tone uses KLU and
+       the wake-up a coarser tolerance, each judged against a run with reltol halved. A window seed
+       takes four bisections in one run.
+     - CPU times in the README; CI's log of cores and wall time
+   * - 19
+     - A held count that no longer fits (a held 16 at ff_hot once the load has gone) rests the rail
+       above the window, SETTLE waits its 32 cycles, and TRACK steps down once every 9 cycles: 77 to
+       95 cycles.
+     - high
+     - SETTLE is a fixed 8 cycles and the lockout before ready is 4 cycles.
+     - second wake-up of the wakeup bench, which follows a load that raised the count and ended at
+       power-down
+   * - 20
+     - A 2 mV OTA needs input devices of about 11 um2, whose gates put about 90 fF on a 10 kohm sense
+       node: a pole near 150 MHz that costs 5 to 8 degrees at the crossover.
+     - high
+     - The divider is compensated with a cap_cmim across its upper resistor.
+     - loop_margin and phase_margin rows at ss_cold; ota_offset row
+   * - 21
+     - With the rail resting just inside the lower outer threshold, a converter dip of 17.6 mV takes
+       it to 0.868 V, 32 mV from 0.90 V.
+     - high
+     - The dip is measured with the count held; the lower thresholds rise if it exceeds 15 mV.
+     - rail row at every corner; the tone bench prints the dip (rail_dip_mv)
+   * - 22
+     - At ss_cold a count of 12 leaves 0.8 slice of bleed, and a rail falling from the CHARGE
+       overshoot spends 21 to 37 ns inside the inner window, so early samples could confirm ready at a
+       count that is too low.
+     - medium
+     - No sample counts towards ready before the fixed SETTLE has ended.
+     - wakeup and tone benches print the count at ready, and the tone the rail's rest point
+
+The first cut's rail_rest row asked the rest point to lie inside the outer window with 5 mV of
+margin at 0.1, 3 and 8 slices of bleed. The revised loop uses the droop on purpose, so that at 0.1
+slice the rest point lies below the outer window by design, and the count steps up there. The row
+is replaced by three rows on the loop bench, each in every one of 10 mismatch seeds at every
+corner. The bleed current at which the rest point crosses the lower inner threshold must be at
+least 1 slice, and the one at the upper inner threshold at most 7 slices, so that every record
+starts with bleed current in hand each way. Their difference must be at least 2 slices, so that a
++2 step cannot jump over the inner window and the count cannot hunt before ready. An OTA offset
+that moves the rest point out of reach, a loop whose gain flattens the droop, or one whose droop
+is too steep fails one of the three, which is at least as strict as the first row against a late
+or missing ready and a hunting count. The ota_offset row holds the OTA's own offset sigma to 2 mV.

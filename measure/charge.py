@@ -44,3 +44,24 @@ def largest_deviation(time, voltage, start, stop, nominal):
     inside = (time >= start) & (time <= stop)
     values = np.concatenate([voltage[inside], np.interp([start, stop], time, voltage)])
     return float(np.max(np.abs(values - nominal)))
+
+
+def largest_dip(time, voltage, edges, samples):
+    """Largest drop of voltage below its sampled value within the cycle that holds the sample.
+
+    edges bound the cycles, and samples holds one sampling instant inside each cycle, in order.
+    """
+    edges = np.asarray(edges, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    if samples.size != edges.size - 1 or samples.size < 1:
+        raise MeasurementError("one sampling instant is needed in each cycle")
+    if np.any(samples <= edges[:-1]) or np.any(samples >= edges[1:]):
+        raise MeasurementError("a sampling instant lies outside its cycle")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasurementError("the cycles lie outside the record")
+    dips = []
+    for start, stop, instant in zip(edges[:-1], edges[1:], samples):
+        inside = (time > start) & (time < stop)
+        lowest = min(voltage[inside].min(initial=np.inf), *np.interp([start, stop], time, voltage))
+        dips.append(np.interp(instant, time, voltage) - lowest)
+    return float(max(dips))

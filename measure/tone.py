@@ -5,9 +5,10 @@ import sys
 import numpy as np
 
 from .bench import arguments, report
-from .charge import attenuation_db, average_power, largest_deviation, trend_per_cycle
+from .charge import attenuation_db, average_power, largest_deviation, largest_dip, trend_per_cycle
 from .codes import largest_error
 from .correlation import pearson, shuffled_percentile
+from .slices import COLUMNS as SLICE_COLUMNS, count_at, count_steps
 from .spectrum import sndr_db
 from .waveform import MeasurementError, cycle_charge, hamming_weight, logic_level, read_table, rising_edges
 
@@ -17,7 +18,7 @@ RAIL = 0.90
 CODE_READ = 0.75
 APERTURE_STEP = 1e-12
 APERTURE_MAX = 1e-9
-COLUMNS = ["clk", "ready", "vin", "isupply", "icore", "vsupply", "rail", "code0", "code1", "code2", "code3"]
+COLUMNS = ["clk", "ready", "vin", "isupply", "icore", "vsupply", "rail", "code0", "code1", "code2", "code3"] + SLICE_COLUMNS
 
 
 def codes_after_capture(table, edges, first, count, rail):
@@ -55,6 +56,13 @@ def measure(table, vrefp, vrefn, vdd):
     core = cycle_charge(time, table["icore"], cycles)
     weights = hamming_weight(codes)
     start, stop = cycles[0], cycles[-1]
+
+    # Read the count late in each cycle, and the rail where the window samples it
+    period = np.median(np.diff(edges))
+    counts = count_at(table, cycles[:-1] + CODE_READ * period, vdd)
+    falls = rising_edges(time, -table["clk"], -vdd / 2)
+    falls = falls[(falls > start) & (falls < stop)]
+    sampled = np.interp(falls, time, table["rail"])
     return {
         "ready_cycle": first,
         "max_code_error_lsb": error,
@@ -67,6 +75,10 @@ def measure(table, vrefp, vrefn, vdd):
         "hw_correlation": abs(pearson(supply, weights)),
         "hw_correlation_shuffled_p95": shuffled_percentile(supply, weights),
         "rail_deviation_mv": largest_deviation(time, table["rail"], start, stop, RAIL) * 1e3,
+        "rail_dip_mv": largest_dip(time, table["rail"], cycles, falls) * 1e3,
+        "rail_rest_mv": (sampled.mean() - RAIL) * 1e3,
+        "count_at_ready": int(counts[0]),
+        "count_steps": count_steps(counts),
         "supply_power_mw": average_power(time, table["vsupply"], table["isupply"], start, stop) * 1e3,
     }, codes
 

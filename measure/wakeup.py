@@ -7,12 +7,12 @@ import numpy as np
 from .bench import arguments, report
 from .charge import largest_deviation
 from .codes import ideal_codes
+from .slices import COLUMNS as SLICE_COLUMNS, count_at
 from .tone import RAIL, codes_after_capture
 from .waveform import MeasurementError, logic_level, read_table, rising_edges
 
-DEFAULT_COUNT = 8
-SLICES = 16
-COLUMNS = ["clk", "en", "ready", "vin", "rail", "load", "code0", "code1", "code2", "code3"] + [f"s{k}" for k in range(SLICES)]
+COLUMNS = ["clk", "en", "ready", "vin", "rail", "load", "conv_en", "code0", "code1", "code2", "code3"] + SLICE_COLUMNS
+COUNT_READ = 0.75
 
 
 def crossings(time, signal, level):
@@ -23,7 +23,7 @@ def crossings(time, signal, level):
 
 
 def slice_count(table, instant, vdd):
-    return int(sum(np.interp(instant, table["time"], table[f"s{k}"]) > vdd / 2 for k in range(SLICES)))
+    return int(count_at(table, instant, vdd)[0])
 
 
 def wake(table, edges, start, stop, vdd, lsb):
@@ -71,9 +71,15 @@ def measure(table, vrefp, vrefn, vdd):
     if load_on[0] < first["ready_edge"]:
         raise MeasurementError("the load step came before ready")
 
+    # Read the reloaded count in the first cycle of the second SETTLE
+    settle, _ = crossings(time, table["conv_en"], vdd / 2)
+    settle = settle[settle > en_rise[1]]
+    if settle.size != 1 or settle[0] > second["ready_edge"]:
+        raise MeasurementError("the second wake-up has no single start of SETTLE before ready")
+    period = np.median(np.diff(edges))
     before_step = slice_count(table, load_on[0], vdd)
     held = slice_count(table, en_fall[0], vdd)
-    reloaded = slice_count(table, second["ready_edge"], vdd)
+    reloaded = slice_count(table, settle[0] + COUNT_READ * period, vdd)
     return {
         "wakeup_cycles": max(first["cycles"], second["cycles"]),
         "first_wakeup_cycles": first["cycles"],
@@ -81,6 +87,7 @@ def measure(table, vrefp, vrefn, vdd):
         "settled_code": first["settled"],
         "ideal_code": first["ideal"],
         "settled_code_error_lsb": max(abs(one["settled"] - one["ideal"]) for one in (first, second)),
+        "count_at_ready": slice_count(table, first["ready_edge"] + COUNT_READ * period, vdd),
         "count_before_step": before_step,
         "held_count": held,
         "count_moved": int(held != before_step),

@@ -10,15 +10,15 @@ module slice_ctrl (
   output logic        bleed_hold,
   output logic        pd,
   output logic        conv_en,
-  output logic        ready
+  output logic        ready,
+  output logic        boost
 );
 
-  logic       en_meta, en_sync;
-  logic       run, charged, converting, tracking, lock;
-  logic [4:0] timer;
-  logic [3:0] level;
-  logic       in_window, bias, charge, settle, track;
-  logic       bias_done, settle_done, lock_done, step;
+  logic        en_meta, en_sync;
+  logic        on, converting, confirmed;
+  logic [3:0]  timer;
+  logic [15:1] level;
+  logic        in_window, bias, lock, step, up, down;
 
   // Synchronise en
   always_ff @(posedge clk or negedge rst_n)
@@ -31,72 +31,77 @@ module slice_ctrl (
     end
 
   // Decode states
-  // The state bits are set one after another through a wake-up (run, charged,
-  // converting, tracking) and all clear together, so pd, bleed_hold and conv_en
-  // come from registers and a slice enable never glitches at a phase change.
+  // OFF has en_sync low, BIAS en_sync alone, CHARGE on and boost, SETTLE and
+  // TRACK on and converting. While converting, timer[3] marks a lockout: SETTLE
+  // and each lockout after ready count 8 to 15, a lockout before ready 12 to 15,
+  // and the wrap to 0 ends it.
   assign in_window = !lo && !hi;
-  assign bias      = run && !charged;
-  assign charge    = charged && !converting;
-  assign settle    = converting && !tracking;
-  assign track     = tracking;
-
-  // Detect phase ends
-  // Only the set bits of each end count are compared, because the timer is
-  // cleared before it can reach a larger value with the same bits.
-  assign bias_done   = bias && timer[3] && timer[1] && timer[0];
-  assign settle_done = settle && (in_window || &timer);
-  assign lock_done   = track && lock && timer[2] && timer[1] && timer[0];
-  assign step        = track && !lock && !in_window;
+  assign bias      = !on;
+  assign lock      = converting && timer[3];
+  assign step      = converting && !timer[3] && !in_window;
+  assign up        = step && lo;
+  assign down      = step && !lo;
 
   // Sequence wake-up and track the rail
-  // level holds the slice count minus one, so 4 bits cover counts 1 to 16.
+  // level is the slice count as a thermometer code, level[k] = (count > k), so
+  // a step is a shift, the clamps at 1 and 16 come for free, and each slice
+  // enable depends on one count bit only.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      run        <= 1'b0;
-      charged    <= 1'b0;
+      on         <= 1'b0;
+      boost      <= 1'b0;
       converting <= 1'b0;
-      tracking   <= 1'b0;
-      lock       <= 1'b0;
-      timer      <= 5'd0;
-      level      <= 4'd7;
-      ready      <= 1'b0;
+      confirmed  <= 1'b0;
+      timer      <= 4'd12;
+      level      <= 15'h07ff;
     end else if (!en_sync) begin
-      run        <= 1'b0;
-      charged    <= 1'b0;
+      on         <= 1'b0;
+      boost      <= 1'b0;
       converting <= 1'b0;
-      tracking   <= 1'b0;
-      lock       <= 1'b0;
-      timer      <= 5'd0;
-      ready      <= 1'b0;
+      confirmed  <= 1'b0;
+      timer      <= 4'd12;
     end else begin
-      run <= 1'b1;
-      if (bias_done) charged <= 1'b1;
-      if (charge && !lo) converting <= 1'b1;
-      if (settle_done) tracking <= 1'b1;
-      if (step) lock <= 1'b1;
-      if (lock_done) lock <= 1'b0;
-      if (track && !lock && in_window && timer[1] && timer[0]) ready <= 1'b1;
+      // End BIAS after 12 cycles
+      // The timer runs 12 to 15 and 0 to 7, so it reaches 8 for SETTLE.
+      if (bias && timer == 4'd7) begin
+        on    <= 1'b1;
+        boost <= 1'b1;
+      end
 
-      // Hold the timer once ready is up and no lockout runs, so that the
-      // logic's supply charge no longer follows a binary count.
-      if (!run || charge || bias_done || settle_done || lock_done || step)
-        timer <= 5'd0;
-      else if (!ready || lock)
-        timer <= timer + 5'd1;
+      // End CHARGE on the first sample that is not low
+      if (boost && !lo) begin
+        boost      <= 1'b0;
+        converting <= 1'b1;
+      end
 
-      if (step && lo)
-        level <= (level[3] && level[2] && level[1]) ? 4'd15 : level + 4'd2;
-      else if (step && level != 4'd0)
-        level <= level - 4'd1;
+      // Step the count by +2 or -1
+      // Written with the code's own order (level[k+1] <= level[k] <= level[k-2]),
+      // which keeps the next-state logic to about 14 transistors a bit.
+      level <= (level & ({15{!down}} | {1'b0, level[15:2]})) | ({15{up}} & {level[13:1], 2'b11});
+
+      // Count BIAS, lockouts and in-window samples until ready
+      // The timer holds once ready is up and no lockout runs, so that the
+      // logic's supply charge does not follow a free-running count.
+      if (step)
+        timer <= {1'b1, !confirmed, 2'b00};
+      else if (bias || lock || (converting && !confirmed && in_window))
+        timer <= timer + 4'd1;
+
+      // Raise ready on the fourth in-window sample in a row
+      if (converting && !timer[3] && !confirmed && in_window && timer[1:0] == 2'd3)
+        confirmed <= 1'b1;
     end
 
   // Drive outputs
-  assign pd         = !run;
+  // Each enable is one gate of on, boost and its own count bit. on and boost
+  // never move in opposite directions at one edge, and a step moves no other
+  // input, so neither a phase change nor a step can glitch an enable.
+  // ready falls with pd, a cycle before the slices and the converter's clock
+  // stop, so that no code counts while the rail is discharged.
+  assign pd         = !en_sync;
+  assign ready      = confirmed && en_sync;
   assign bleed_hold = !converting;
   assign conv_en    = converting;
-
-  always_comb
-    for (int k = 0; k < 16; k++)
-      slice_on[k] = charged && (!converting || level >= k);
+  assign slice_on   = {{15{on}} & (level | {15{boost}}), on};
 
 endmodule

@@ -76,12 +76,12 @@ C {lab_pin.sym} 1240 640 0 0 {name=l39 lab=vbc}
 C {lab_pin.sym} 1280 610 0 0 {name=l40 lab=xn}
 C {lab_pin.sym} 1280 640 0 0 {name=l41 lab=vdd}
 T {quarter slice cascode} 1300 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 640 0 0 {name=MVBN l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 640 0 0 {name=MVBN l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 610 0 0 {name=l42 lab=vbn}
 C {lab_pin.sym} 1660 640 0 0 {name=l43 lab=vbn}
 C {lab_pin.sym} 1700 670 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} 1700 640 0 0 {name=l45 lab=vss}
-T {the OTA tail is six of these} 1720 680 0 0 0.2 0.2 {}
+T {the OTA tail is six of these; 4 um2 for the tail current match} 1720 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 640 0 0 {name=CVBP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 610 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 2100 670 0 0 {name=l47 lab=vbp}

@@ -29,8 +29,9 @@ C {ipin.sym} -400 640 0 0 {name=p21 lab=s14}
 C {ipin.sym} -400 680 0 0 {name=p22 lab=s15}
 C {ipin.sym} -400 720 0 0 {name=p23 lab=bleed_hold}
 C {ipin.sym} -400 760 0 0 {name=p24 lab=pd}
-C {opin.sym} -400 800 0 0 {name=p25 lab=ota_out}
-C {iopin.sym} -400 840 0 0 {name=p26 lab=bleed_gate}
+C {ipin.sym} -400 800 0 0 {name=p25 lab=boost}
+C {opin.sym} -400 840 0 0 {name=p26 lab=ota_out}
+C {iopin.sym} -400 880 0 0 {name=p27 lab=bleed_gate}
 T {slices} 0 -80 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MSRC0 l=0.2u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l0 lab=x0}
@@ -417,12 +418,12 @@ C {lab_pin.sym} 1280 2170 0 0 {name=l254 lab=vdd}
 C {lab_pin.sym} 1280 2200 0 0 {name=l255 lab=vdd}
 T {ties the cascode gate to vdd} 1300 2240 0 0 0.2 0.2 {}
 T {bleed and hold} 0 2540 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2620 0 0 {name=MBLEED l=0.2u w=200u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2620 0 0 {name=MBLEED l=0.3u w=400u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2650 0 0 {name=l256 lab=vss}
 C {lab_pin.sym} -20 2620 0 0 {name=l257 lab=bleed_gate}
 C {lab_pin.sym} 20 2590 0 0 {name=l258 lab=rail}
 C {lab_pin.sym} 20 2620 0 0 {name=l259 lab=rail}
-T {L 0.2u trades gate load against replica gain} 40 2660 0 0 0.2 0.2 {}
+T {400u/0.3u keeps the OTA output above the tail at 8 slices}} 40 2660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 2620 0 0 {name=MHOLD l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 2650 0 0 {name=l260 lab=bleed_gate}
 C {lab_pin.sym} 400 2620 0 0 {name=l261 lab=hold_n}
@@ -448,63 +449,90 @@ C {lab_pin.sym} 1700 2650 0 0 {name=l274 lab=vss}
 C {lab_pin.sym} 1700 2620 0 0 {name=l275 lab=vss}
 T {empties Crail in about 0.2 us} 1720 2660 0 0 0.2 0.2 {}
 T {OTA} 0 2960 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3040 0 0 {name=MTAIL l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3040 0 0 {name=MTAIL l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3010 0 0 {name=l276 lab=tail}
 C {lab_pin.sym} -20 3040 0 0 {name=l277 lab=vbn}
 C {lab_pin.sym} 20 3070 0 0 {name=l278 lab=vss}
 C {lab_pin.sym} 20 3040 0 0 {name=l279 lab=vss}
 T {six times the vbn diode} 40 3080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 3040 0 0 {name=MINREF l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 3040 0 0 {name=MINREF l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 3010 0 0 {name=l280 lab=diode}
 C {lab_pin.sym} 400 3040 0 0 {name=l281 lab=refp}
 C {lab_pin.sym} 440 3070 0 0 {name=l282 lab=tail}
 C {lab_pin.sym} 440 3040 0 0 {name=l283 lab=vss}
-T {high Vgs keeps the tail low} 460 3080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 3040 0 0 {name=MINDIV l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {64 um2 for offset, W/L 16 keeps the tail low}} 460 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 3040 0 0 {name=MINDIV l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 3010 0 0 {name=l284 lab=ota_out}
 C {lab_pin.sym} 820 3040 0 0 {name=l285 lab=sense}
 C {lab_pin.sym} 860 3070 0 0 {name=l286 lab=tail}
 C {lab_pin.sym} 860 3040 0 0 {name=l287 lab=vss}
-T {high Vgs keeps the tail low} 880 3080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3040 0 0 {name=MLOADD l=0.2u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {64 um2 for offset, W/L 16 keeps the tail low}} 880 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3040 0 0 {name=MLOADD l=0.3u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 3070 0 0 {name=l288 lab=diode}
 C {lab_pin.sym} 1240 3040 0 0 {name=l289 lab=diode}
 C {lab_pin.sym} 1280 3010 0 0 {name=l290 lab=rail}
 C {lab_pin.sym} 1280 3040 0 0 {name=l291 lab=rail}
-T {bleed replica at 3/10 width} 1300 3080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 3040 0 0 {name=MLOADO l=0.2u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bleed replica at 1/4 width, 30 um2 for offset}} 1300 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 3040 0 0 {name=MLOADO l=0.3u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 3070 0 0 {name=l292 lab=ota_out}
 C {lab_pin.sym} 1660 3040 0 0 {name=l293 lab=diode}
 C {lab_pin.sym} 1700 3010 0 0 {name=l294 lab=rail}
 C {lab_pin.sym} 1700 3040 0 0 {name=l295 lab=rail}
-T {bleed replica at 3/10 width} 1720 3080 0 0 0.2 0.2 {}
+T {bleed replica at 1/4 width, 30 um2 for offset}} 1720 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2100 3040 0 0 {name=RGAIN w=0.5u l=1600u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 3010 0 0 {name=l322 lab=diode}
+C {lab_pin.sym} 2100 3070 0 0 {name=l323 lab=ota_out}
+T {rsil, about 22 kohm: low OTA gain lets the rest point droop with the bleed; its positive TC keeps the droop at ss_cold} 2140 3080 0 0 0.2 0.2 {}
 T {rail divider} 0 3380 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 3460 0 0 {name=RTOP w=0.5u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 3460 0 0 {name=RTOP w=1u l=49.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 3430 0 0 {name=l296 lab=rail}
 C {lab_pin.sym} 0 3490 0 0 {name=l297 lab=sense}
-T {12 kohm units draw 12 uA} 40 3500 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 3460 0 0 {name=RBOT0 w=0.5u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3% long, sets the rail 4 mV high}} 40 3500 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 3460 0 0 {name=RBOT0 w=1u l=48u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 3430 0 0 {name=l298 lab=sense}
 C {lab_pin.sym} 420 3490 0 0 {name=l299 lab=d1}
-T {five units make the 0.75/0.90 ratio} 460 3500 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 3460 0 0 {name=RBOT1 w=0.5u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1u wide units halve the ratio mismatch} 460 3500 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 3460 0 0 {name=RBOT1 w=1u l=48u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 3430 0 0 {name=l300 lab=d1}
 C {lab_pin.sym} 840 3490 0 0 {name=l301 lab=d2}
-T {five units make the 0.75/0.90 ratio} 880 3500 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 3460 0 0 {name=RBOT2 w=0.5u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1u wide units halve the ratio mismatch} 880 3500 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 3460 0 0 {name=RBOT2 w=1u l=48u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 3430 0 0 {name=l302 lab=d2}
 C {lab_pin.sym} 1260 3490 0 0 {name=l303 lab=d3}
-T {five units make the 0.75/0.90 ratio} 1300 3500 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 3460 0 0 {name=RBOT3 w=0.5u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1u wide units halve the ratio mismatch} 1300 3500 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 3460 0 0 {name=RBOT3 w=1u l=48u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 3430 0 0 {name=l304 lab=d3}
 C {lab_pin.sym} 1680 3490 0 0 {name=l305 lab=d4}
-T {five units make the 0.75/0.90 ratio} 1720 3500 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 3460 0 0 {name=RBOT4 w=0.5u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1u wide units halve the ratio mismatch} 1720 3500 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 3460 0 0 {name=RBOT4 w=1u l=48u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 3430 0 0 {name=l306 lab=d4}
 C {lab_pin.sym} 2100 3490 0 0 {name=l307 lab=vss}
-T {five units make the 0.75/0.90 ratio} 2140 3500 0 0 0.2 0.2 {}
+T {1u wide units halve the ratio mismatch} 2140 3500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3660 0 0 {name=CTOP model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3630 0 0 {name=l324 lab=rail}
+C {lab_pin.sym} 0 3690 0 0 {name=l325 lab=sense}
+T {1.35 pF across the top resistor offsets the input pair gate load on sense} 40 3700 0 0 0.2 0.2 {}
 T {rail capacitor} 0 3800 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 3880 0 0 {name=CRAIL model=cap_cmim w=73u l=73u m=15 spiceprefix=X}
 C {lab_pin.sym} 0 3850 0 0 {name=l308 lab=rail}
 C {lab_pin.sym} 0 3910 0 0 {name=l309 lab=vss}
 T {15 plates of 5,329 um2 make 120 pF} 40 3920 0 0 0.2 0.2 {}
+T {CHARGE boost} 0 4220 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4300 0 0 {name=MBOOST l=0.5u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4330 0 0 {name=l310 lab=rail}
+C {lab_pin.sym} -20 4300 0 0 {name=l311 lab=boost_n}
+C {lab_pin.sym} 20 4270 0 0 {name=l312 lab=vdd}
+C {lab_pin.sym} 20 4300 0 0 {name=l313 lab=vdd}
+T {L 0.5u keeps 0.7 to 2 mA from rail 0 to 0.9 V over corners} 40 4340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 4300 0 0 {name=MBINVP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 4330 0 0 {name=l314 lab=boost_n}
+C {lab_pin.sym} 400 4300 0 0 {name=l315 lab=boost}
+C {lab_pin.sym} 440 4270 0 0 {name=l316 lab=vdd}
+C {lab_pin.sym} 440 4300 0 0 {name=l317 lab=vdd}
+T {vdd-domain inverter, holds the boost gate at vdd} 460 4340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 4300 0 0 {name=MBINVN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 4270 0 0 {name=l318 lab=boost_n}
+C {lab_pin.sym} 820 4300 0 0 {name=l319 lab=boost}
+C {lab_pin.sym} 860 4330 0 0 {name=l320 lab=vss}
+C {lab_pin.sym} 860 4300 0 0 {name=l321 lab=vss}
+T {vdd-domain inverter} 880 4340 0 0 0.2 0.2 {}

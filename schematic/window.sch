@@ -9,8 +9,9 @@ C {iopin.sym} -300 40 0 0 {name=p1 lab=vss}
 C {ipin.sym} -300 80 0 0 {name=p2 lab=clk}
 C {ipin.sym} -300 120 0 0 {name=p3 lab=rail}
 C {ipin.sym} -300 160 0 0 {name=p4 lab=refp}
-C {opin.sym} -300 200 0 0 {name=p5 lab=lo}
-C {opin.sym} -300 240 0 0 {name=p6 lab=hi}
+C {ipin.sym} -300 200 0 0 {name=p5 lab=outer}
+C {opin.sym} -300 240 0 0 {name=p6 lab=lo}
+C {opin.sym} -300 280 0 0 {name=p7 lab=hi}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RA1 w=2e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {upper arm, 2u wide, 0.3 mV threshold sigma from the divider} -20 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=rail}
@@ -19,10 +20,10 @@ C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=RA2 w=2e-6 l=54.5e-6 model=rppd body=vss 
 T {upper arm, 90 kohm in all keeps the rail load at 10 uA} 400 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l3 lab=da}
 C {lab_pin.sym} 420 30 0 0 {name=l4 lab=tlo}
-C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=RB1 w=2e-6 l=20.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {sets the 32 mV window between the two taps} 820 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=RB1 w=2e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {outer to inner low tap, 0.75% of the divider for 8 mV} 820 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 -30 0 0 {name=l5 lab=tlo}
-C {lab_pin.sym} 840 30 0 0 {name=l6 lab=thi}
+C {lab_pin.sym} 840 30 0 0 {name=l6 lab=tlo_inner}
 C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=RC1 w=2e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {lower arm unit, same geometry as the upper arm} 1240 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1260 -30 0 0 {name=l7 lab=thi}
@@ -68,25 +69,25 @@ T {trims the lower arm to 0.75/0.921 of the divider} 2080 265 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2100 190 0 0 {name=l27 lab=dc10}
 C {lab_pin.sym} 2100 250 0 0 {name=l28 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2520 220 0 0 {name=CLO1 model=cap_cmim w=51.9e-6 l=51.9e-6 m=1 spiceprefix=X}
-T {4.06 pF across the upper arm, flattens the low tap with CLO2 and the preamp gate} 2500 265 0 0 0.15 0.15 {}
+T {4.06 pF from the rail, flattens the low gate with CLO2 and the preamp gate} 2500 265 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2520 190 0 0 {name=l29 lab=rail}
-C {lab_pin.sym} 2520 250 0 0 {name=l30 lab=tlo}
-C {sg13g2_pr/cap_cmim.sym} 2940 220 0 0 {name=CLO2 model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
-T {0.35 pF plus the 0.40 pF preamp gate, absorbs the kick} 2920 265 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2940 190 0 0 {name=l31 lab=tlo}
+C {lab_pin.sym} 2520 250 0 0 {name=l30 lab=glo}
+C {sg13g2_pr/cap_cmim.sym} 2940 220 0 0 {name=CLO2 model=cap_cmim w=14.9e-6 l=14.9e-6 m=1 spiceprefix=X}
+T {0.34 pF, with the preamp gate matches the mean of the two low taps, 0.45% off either} 2920 265 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2940 190 0 0 {name=l31 lab=glo}
 C {lab_pin.sym} 2940 250 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=CHI1 model=cap_cmim w=47e-6 l=47e-6 m=1 spiceprefix=X}
-T {3.33 pF across the upper arm, flattens the high tap with CHI2 and the preamp gate} -20 485 0 0 0.15 0.15 {}
+T {3.33 pF from the rail, flattens the high gate with CHI2 and the preamp gate} -20 485 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 410 0 0 {name=l33 lab=rail}
-C {lab_pin.sym} 0 470 0 0 {name=l34 lab=thi}
-C {sg13g2_pr/cap_cmim.sym} 420 440 0 0 {name=CHI2 model=cap_cmim w=15.9e-6 l=15.9e-6 m=1 spiceprefix=X}
-T {0.38 pF plus the 0.38 pF preamp gate, absorbs the kick} 400 485 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 410 0 0 {name=l35 lab=thi}
+C {lab_pin.sym} 0 470 0 0 {name=l34 lab=ghi}
+C {sg13g2_pr/cap_cmim.sym} 420 440 0 0 {name=CHI2 model=cap_cmim w=14.2e-6 l=14.2e-6 m=1 spiceprefix=X}
+T {0.31 pF, with the preamp gate matches the mean of the two high taps, 0.44% off either} 400 485 0 0 0.15 0.15 {}
+C {lab_pin.sym} 420 410 0 0 {name=l35 lab=ghi}
 C {lab_pin.sym} 420 470 0 0 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 440 0 0 {name=MPlo1 l=2.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {160 um2 for 0.43 mV pair sigma, W/L=26 for gm/Id near 20} 820 485 0 0 0.15 0.15 {}
 C {lab_pin.sym} 860 410 0 0 {name=l37 lab=palo}
-C {lab_pin.sym} 820 440 0 1 {name=l38 lab=tlo}
+C {lab_pin.sym} 820 440 0 1 {name=l38 lab=glo}
 C {lab_pin.sym} 860 470 0 0 {name=l39 lab=cslo}
 C {lab_pin.sym} 860 440 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 440 0 0 {name=MPlo2 l=2.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -110,7 +111,7 @@ C {lab_pin.sym} 2520 470 0 0 {name=l50 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2940 440 0 0 {name=MPhi1 l=2.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {160 um2 for 0.43 mV pair sigma, W/L=26 for gm/Id near 20} 2920 485 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2960 410 0 0 {name=l51 lab=pahi}
-C {lab_pin.sym} 2920 440 0 1 {name=l52 lab=thi}
+C {lab_pin.sym} 2920 440 0 1 {name=l52 lab=ghi}
 C {lab_pin.sym} 2960 470 0 0 {name=l53 lab=cshi}
 C {lab_pin.sym} 2960 440 0 0 {name=l54 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MPhi2 l=2.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -383,3 +384,47 @@ C {lab_pin.sym} 2120 1730 0 0 {name=l229 lab=clkb}
 C {lab_pin.sym} 2080 1760 0 1 {name=l230 lab=clk}
 C {lab_pin.sym} 2120 1790 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 2120 1760 0 0 {name=l232 lab=vss}
+C {sg13g2_pr/rppd.sym} 0 1980 0 0 {name=RB2 w=2e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {between the inner taps, 1.46% of the divider for 16 mV} -20 2025 0 0 0.15 0.15 {}
+C {lab_pin.sym} 0 1950 0 0 {name=l302 lab=tlo_inner}
+C {lab_pin.sym} 0 2010 0 0 {name=l303 lab=thi_inner}
+C {sg13g2_pr/rppd.sym} 420 1980 0 0 {name=RB3 w=2e-6 l=4.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {inner to outer high tap, 0.71% of the divider for 8 mV} 400 2025 0 0 0.15 0.15 {}
+C {lab_pin.sym} 420 1950 0 0 {name=l306 lab=thi_inner}
+C {lab_pin.sym} 420 2010 0 0 {name=l307 lab=thi}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1980 0 0 {name=MSlo1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {outer low tap switch, no DC through it, so its mismatch adds no offset} 820 2025 0 0 0.15 0.15 {}
+C {lab_pin.sym} 860 1950 0 0 {name=l310 lab=glo}
+C {lab_pin.sym} 820 1980 0 1 {name=l311 lab=inner}
+C {lab_pin.sym} 860 2010 0 0 {name=l312 lab=tlo}
+C {lab_pin.sym} 860 1980 0 0 {name=l313 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1980 0 0 {name=MSlo2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inner low tap switch, PMOS alone conducts well at the 0.75 V taps} 1240 2025 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1280 1950 0 0 {name=l316 lab=glo}
+C {lab_pin.sym} 1240 1980 0 1 {name=l317 lab=outer}
+C {lab_pin.sym} 1280 2010 0 0 {name=l318 lab=tlo_inner}
+C {lab_pin.sym} 1280 1980 0 0 {name=l319 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1980 0 0 {name=MShi1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {outer high tap switch, a few kohm beside the 12 kohm tap} 1660 2025 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1700 1950 0 0 {name=l322 lab=ghi}
+C {lab_pin.sym} 1660 1980 0 1 {name=l323 lab=inner}
+C {lab_pin.sym} 1700 2010 0 0 {name=l324 lab=thi}
+C {lab_pin.sym} 1700 1980 0 0 {name=l325 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1980 0 0 {name=MShi2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inner high tap switch, small so its charge moves the rail by uV} 2080 2025 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 1950 0 0 {name=l328 lab=ghi}
+C {lab_pin.sym} 2080 1980 0 1 {name=l329 lab=outer}
+C {lab_pin.sym} 2120 2010 0 0 {name=l330 lab=thi_inner}
+C {lab_pin.sym} 2120 1980 0 0 {name=l331 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1980 0 0 {name=MOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {outer select inverter, drives two switch gates once at ready} 2500 2025 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2540 1950 0 0 {name=l334 lab=vdd}
+C {lab_pin.sym} 2500 1980 0 1 {name=l335 lab=outer}
+C {lab_pin.sym} 2540 2010 0 0 {name=l336 lab=inner}
+C {lab_pin.sym} 2540 1980 0 0 {name=l337 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1980 0 0 {name=MON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {outer select inverter pull-down, minimum size} 2920 2025 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2960 1950 0 0 {name=l340 lab=inner}
+C {lab_pin.sym} 2920 1980 0 1 {name=l341 lab=outer}
+C {lab_pin.sym} 2960 2010 0 0 {name=l342 lab=vss}
+C {lab_pin.sym} 2960 1980 0 0 {name=l343 lab=vss}

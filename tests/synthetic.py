@@ -47,7 +47,14 @@ def code_waveforms(time, codes_by_capture):
     return {f"code{bit}": ((values >> bit) & 1) * RAIL for bit in range(4)}
 
 
-def tone_record(cycles=150, ready_at=10, delay=0.3e-9, core_charge=None, supply_charge=None, invert=False, slip=0):
+def slice_enables(time, counts_by_edge):
+    """Slice enables that take counts_by_edge[n] 100 ps after rising edge n and hold it."""
+    edge_index = np.clip(np.floor((time - 100e-12) / PERIOD).astype(int), 0, len(counts_by_edge) - 1)
+    count = np.asarray(counts_by_edge)[edge_index]
+    return {f"s{k}": np.where(k < count, VDD, 0.0) for k in range(16)}
+
+
+def tone_record(cycles=150, ready_at=10, delay=0.3e-9, core_charge=None, supply_charge=None, invert=False, slip=0, counts=None):
     """A tone bench record from an ideal quantizer that samples delay after each rising edge.
 
     The code of the sample at edge n appears after edge n + 1 + slip. Per-cycle charges are drawn
@@ -66,6 +73,7 @@ def tone_record(cycles=150, ready_at=10, delay=0.3e-9, core_charge=None, supply_
     supply = np.ones(cycles) * 1e-12 if supply_charge is None else supply_charge
     table["icore"] = pulses(time, core)
     table["isupply"] = pulses(time, supply)
+    table |= slice_enables(time, np.full(cycles, 12) if counts is None else counts)
     return table, samples
 
 

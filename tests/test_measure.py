@@ -6,9 +6,10 @@ import numpy as np
 import pytest
 
 from measure import tone, wakeup
-from measure.charge import attenuation_db, average_power, largest_deviation, trend_per_cycle
+from measure.charge import attenuation_db, average_power, largest_deviation, largest_dip, trend_per_cycle
 from measure.codes import ideal_codes, largest_error
 from measure.correlation import pearson, shuffled_percentile
+from measure.slices import count_steps
 from measure.spectrum import sndr_db
 from measure.waveform import MeasurementError, cycle_charge, read_table, rising_edges
 from tests import synthetic as syn
@@ -109,6 +110,34 @@ def test_largest_deviation_picks_the_larger_of_both_signs(order):
 
 # Correlation
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_dip_below_the_sampled_value(order):
+    # A 4 mV and a 9 mV notch after the rising edges of two cycles, sampled at mid-cycle
+    time = syn.time_axis(4)
+    rail = np.full(time.size, 0.9)
+    phase = np.arange(time.size) % syn.POINTS
+    cycle = np.arange(time.size) // syn.POINTS
+    notch = np.where((phase > 10) & (phase < 40), 1.0, 0.0)
+    depths = np.array([0.004, 0.009, 0.0, 0.0] if order == 1 else [0.009, 0.004, 0.0, 0.0])
+    rail = rail - notch * depths[np.minimum(cycle, 3)]
+    edges = np.arange(5) * syn.PERIOD
+    assert largest_dip(time, rail, edges, edges[:-1] + syn.PERIOD / 2) == pytest.approx(0.009)
+
+
+def test_largest_dip_refuses_a_sample_outside_its_cycle():
+    time = syn.time_axis(2)
+    edges = np.arange(3) * syn.PERIOD
+    with pytest.raises(MeasurementError):
+        largest_dip(time, np.full(time.size, 0.9), edges, edges[1:])
+
+
+def test_count_steps_counts_changes():
+    assert count_steps([12, 12, 14, 14, 13]) == 2
+    assert count_steps([9, 9]) == 0
+    with pytest.raises(MeasurementError):
+        count_steps([9])
+
+
 def test_pearson_known_values():
     weights = np.array([0, 1, 2, 3, 4, 1, 2, 3] * 16)
     assert pearson(3 + 2 * weights, weights) == pytest.approx(1.0)
@@ -181,6 +210,18 @@ def test_tone_codes_one_cycle_late_fail():
     assert figures["max_code_error_lsb"] > 1
 
 
+def test_tone_counts_steps_inside_the_record_only():
+    counts = np.full(150, 12)
+    counts[5:] = 13
+    counts[70:] = 11
+    table, _ = syn.tone_record(counts=counts)
+    figures, _ = tone.measure(table, syn.VREFP, syn.VREFN, syn.VDD)
+    assert figures["count_at_ready"] == 13
+    assert figures["count_steps"] == 1
+    assert figures["rail_dip_mv"] == pytest.approx(0, abs=1e-9)
+    assert figures["rail_rest_mv"] == pytest.approx(0, abs=1e-9)
+
+
 def test_tone_without_ready_fails():
     table, _ = syn.tone_record(ready_at=1000)
     with pytest.raises(MeasurementError):
@@ -217,7 +258,7 @@ def test_tone_script_reads_a_written_record(tmp_path, monkeypatch, capsys):
 
 # Wake-up bench
 
-def wakeup_record(first_ready=40, second_ready=30, code=12, late_codes=(), held=11):
+def wakeup_record(first_ready=40, second_ready=30, code=12, late_codes=(), held=14):
     """Two wake-ups with a DC input, a load step after the first and a power-down between them."""
     cycles = 260
     time = syn.time_axis(cycles)
@@ -232,7 +273,8 @@ def wakeup_record(first_ready=40, second_ready=30, code=12, late_codes=(), held=
     for late in late_codes:
         captured[late] = code + 2
     table |= syn.code_waveforms(time, captured)
-    count = np.where(cycle < 100, 8, held)
+    table["conv_en"] = np.where(((cycle >= 30) & (cycle < 120)) | (cycle >= 170), syn.VDD, 0.0)
+    count = np.where(cycle < 110, 12, held)
     for k in range(16):
         table[f"s{k}"] = np.where(k < count, syn.VDD, 0.0)
     return table
@@ -245,8 +287,10 @@ def test_wakeup_takes_the_slower_wakeup(first, second):
     # later, and the edge at enable counts as the first.
     assert figures["wakeup_cycles"] == max(first, second) + 3
     assert figures["settled_code_error_lsb"] == 0
-    assert figures["held_count"] == 11
-    assert figures["reloaded_count"] == 11
+    assert figures["count_at_ready"] == 12
+    assert figures["held_count"] == 14
+    assert figures["count_moved"] == 1
+    assert figures["reloaded_count"] == 14
     assert figures["count_reload_error"] == 0
 
 
@@ -268,7 +312,38 @@ def test_wakeup_lost_count_is_caught():
     for k in range(16):
         table[f"s{k}"] = np.where(cycle >= 150, np.where(k < 8, syn.VDD, 0.0), table[f"s{k}"])
     figures = wakeup.measure(table, syn.VREFP, syn.VREFN, syn.VDD)
-    assert figures["count_reload_error"] == 3
+    assert figures["count_reload_error"] == 6
+
+
+def test_wakeup_reload_is_read_at_the_start_of_settle():
+    # The count reloaded at SETTLE's start, not the count that TRACK reaches by ready
+    table = wakeup_record()
+    cycle = np.arange(table["time"].size) // syn.POINTS
+    later = np.where(cycle >= 175, 10, 14)
+    for k in range(16):
+        table[f"s{k}"] = np.where(cycle >= 150, np.where(k < later, syn.VDD, 0.0), table[f"s{k}"])
+    figures = wakeup.measure(table, syn.VREFP, syn.VREFN, syn.VDD)
+    assert figures["reloaded_count"] == 14
+    assert figures["count_reload_error"] == 0
+
+
+def test_wakeup_default_reloaded_then_stepped_is_caught():
+    table = wakeup_record()
+    cycle = np.arange(table["time"].size) // syn.POINTS
+    stepped = np.where(cycle >= 175, 14, 12)
+    for k in range(16):
+        table[f"s{k}"] = np.where(cycle >= 150, np.where(k < stepped, syn.VDD, 0.0), table[f"s{k}"])
+    figures = wakeup.measure(table, syn.VREFP, syn.VREFN, syn.VDD)
+    assert figures["reloaded_count"] == 12
+    assert figures["count_reload_error"] == 2
+
+
+def test_wakeup_without_settle_start_fails():
+    table = wakeup_record()
+    cycle = np.arange(table["time"].size) // syn.POINTS
+    table["conv_en"] = np.where((cycle >= 30) & (cycle < 120), syn.VDD, 0.0)
+    with pytest.raises(MeasurementError):
+        wakeup.measure(table, syn.VREFP, syn.VREFN, syn.VDD)
 
 
 def test_wakeup_without_second_enable_fails():

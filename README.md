@@ -106,17 +106,33 @@ weight of the code. The testbenches load the code with flip-flops on a separate 
 
 ## Operation
 
-After reset the slice count is 8. When en rises, the slice control synchronises it, starts the
-bias (BIAS, 12 cycles), turns on all 16 slices with the converter clock stopped and the bleed held
-off until the window no longer reads low (CHARGE), then reloads the held count and starts the
-converter (SETTLE). SETTLE ends on the first sample inside the window, or after 32 cycles. In
-TRACK the count steps by +2 on a sample below the window and by -1 on one above it, followed by 8
-cycles of lockout, and ready rises after 4 consecutive samples inside the window. When en falls the
-rail is discharged, the bias stops and the count is held for the next wake-up.
+After reset the slice count is 12. When en rises, the slice control synchronises it in two cycles
+and starts the bias (BIAS, 12 cycles). In CHARGE it turns on all 16 slices and a boost PMOS of
+about 1 mA, with the converter clock stopped and the bleed held off, until the window no longer
+reads low. It then reloads the held count and starts the converter, and SETTLE waits a fixed 8
+cycles, in which no sample steps the count or counts towards ready. In TRACK the count steps by +2
+on a sample below the window and by -1 on one above it. Before ready each step is followed by 4
+cycles of lockout, and ready rises after 4 consecutive samples inside the window. After ready
+each step is followed by 8 cycles of lockout, and the count changes only on a sample outside the
+window. When en falls, ready falls with the bias, the rail is discharged and the count is held for
+the next wake-up.
 
-The window thresholds are 0.889 V and 0.921 V on the rail. The window samples the rail at the
-falling edge of clk, where the rail has recovered from the converter's burst, and the slice
-control registers the decision at the next rising edge.
+| Phase | Cycles |
+|---|---|
+| synchroniser | 2 |
+| BIAS | 12 |
+| CHARGE, N low samples | N + 1 |
+| SETTLE | 8 |
+| each step before ready | 5 |
+| in-window samples for ready | 4 |
+
+The window samples the rail at the falling edge of clk, where the rail has recovered from the
+converter's burst, and the slice control registers the decision at the next rising edge. Before
+ready the window uses inner thresholds of 0.897 V and 0.913 V, and from ready on the outer
+thresholds of 0.889 V and 0.921 V. The rail's rest point rises with the bleed current, because the
+bleed loop has a low DC gain on purpose, so the inner window corresponds to about 2 to 6 slices of
+bleed current. Every record therefore starts with bleed current in hand both ways, and a load
+change of about 2 slices either way is absorbed before the count moves.
 
 ## Blocks
 

@@ -50,6 +50,10 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | ready could rise on an out-of-window fourth sample | The ready term lacked the window | ready needs the fourth sample in the window too |
 | First netlist of 1,182 transistors | A separate counter per phase and a 5-bit count | One free-running timer, end counts compared on their set bits, a 4-bit count of slices minus one (1,068 transistors) |
 | Attenuation of 9.5 dB in the first tone at tt | The timer kept counting after ready, and the logic's supply charge repeated with a period of 4 cycles (40 fC RMS per cycle, uncorrelated with the code) | The timer holds while ready is high and no lockout runs |
+| 14 slice enables tied low in the first synthesis of the thermometer register | `on & (level | {15{boost}})` zero-extended the one-bit `on` | `{15{on}}` |
+| An enable could glitch high at power-down with enables gated as `charged & (level[k] | !converting)` | `converting` could fall before `charged` | Each enable is `on & (level[k] | boost)`, and `on` and `boost` never move in opposite directions at one edge |
+| 1,350 transistors with the default ABC script, swinging by about 30 between small RTL changes | Delay-oriented mapping | An area script for ABC and the +2/-1 shift written in the thermometer's own order (1,310 transistors) |
+| ready stayed high for one cycle while pd discharged the rail at power-down | pd came straight from the synchroniser, while ready was cleared one edge later | ready is gated by the synchronised enable, so it falls with pd |
 
 ## Benches
 
