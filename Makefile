@@ -6,7 +6,7 @@ BUILD := build
 CELLS := ladder comparator encoder sa_core window bias clock
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists logic test tone signoff crossed clean
+.PHONY: all netlists logic test tone signoff crossed crossed-short crossed-wakeup clean
 
 include syn/Makefile.inc
 
@@ -37,17 +37,25 @@ signoff: all
 	signoff run signoff/rind_flash.toml
 
 # Short benches at the crossed corners, outside CI
+# The whole-IP wake-up runs at the crossing where the slices are strongest and the boost and the
+# slices' headroom are smallest, which makes a held count of 16 slowest to come down.
 CROSSED := signoff/crossed/rind_flash_crossed.toml
 CROSSED_CORNERS := ss_hv_cold ff_lv_hot ss_cold_bcs ff_hot_wcs
 CROSSED_WAKEUP := ff_lv_hot
 
-crossed: all
+crossed: crossed-short crossed-wakeup
+
+crossed-short: all
 	@mkdir -p $(BUILD)/crossed
-	@for corner in $(CROSSED_CORNERS); do \
-	  echo "crossed: short benches at $$corner"; \
-	  signoff sim $(CROSSED) loop startup offset window --corner $$corner --samples 1 \
-	    --out $(BUILD)/crossed/$$corner 2>&1 | tee $(BUILD)/crossed/$$corner.log | grep -E '^row|Error' || true; \
-	done
+	@status=0; for corner in $(CROSSED_CORNERS); do \
+	  echo "crossed: loop, startup, offset and window at $$corner"; \
+	  signoff sim $(CROSSED) loop startup offset window --corner $$corner --samples 0 -j 1 \
+	    --out $(BUILD)/crossed/$$corner > $(BUILD)/crossed/$$corner.log 2>&1 || status=1; \
+	  grep -E '^row|rror' $(BUILD)/crossed/$$corner.log; \
+	done; exit $$status
+
+crossed-wakeup: all
+	@mkdir -p $(BUILD)/crossed
 	@echo "crossed: whole-IP wake-up at $(CROSSED_WAKEUP)"
 	@signoff sim $(CROSSED) wakeup --corner $(CROSSED_WAKEUP) --out $(BUILD)/crossed/wakeup \
-	  2>&1 | tee $(BUILD)/crossed/wakeup.log | grep -E '^row|Error' || true
+	  > $(BUILD)/crossed/wakeup.log 2>&1; status=$$?; grep -E '^wakeup|^row|rror' $(BUILD)/crossed/wakeup.log; exit $$status

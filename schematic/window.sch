@@ -399,7 +399,7 @@ C {lab_pin.sym} 820 1980 0 1 {name=l311 lab=inner}
 C {lab_pin.sym} 860 2010 0 0 {name=l312 lab=tlo}
 C {lab_pin.sym} 860 1980 0 0 {name=l313 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1980 0 0 {name=MSlo2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {inner low tap switch, PMOS alone conducts well at the 0.75 V taps} 1240 2025 0 0 0.15 0.15 {}
+T {inner low tap switch} 1240 2025 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1280 1950 0 0 {name=l316 lab=glo}
 C {lab_pin.sym} 1240 1980 0 1 {name=l317 lab=outer}
 C {lab_pin.sym} 1280 2010 0 0 {name=l318 lab=tlo_inner}
@@ -428,3 +428,27 @@ C {lab_pin.sym} 2960 1950 0 0 {name=l340 lab=inner}
 C {lab_pin.sym} 2920 1980 0 1 {name=l341 lab=outer}
 C {lab_pin.sym} 2960 2010 0 0 {name=l342 lab=vss}
 C {lab_pin.sym} 2960 1980 0 0 {name=l343 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2140 0 0 {name=MNSlo1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {outer low tap switch, NMOS half, holds the gate to its tap while the rail is low} 820 2185 0 0 0.15 0.15 {}
+C {lab_pin.sym} 860 2110 0 0 {name=l400 lab=glo}
+C {lab_pin.sym} 820 2140 0 1 {name=l401 lab=outer}
+C {lab_pin.sym} 860 2170 0 0 {name=l402 lab=tlo}
+C {lab_pin.sym} 860 2140 0 0 {name=l403 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2140 0 0 {name=MNSlo2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inner low tap switch, NMOS half} 1240 2185 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1280 2110 0 0 {name=l404 lab=glo}
+C {lab_pin.sym} 1240 2140 0 1 {name=l405 lab=inner}
+C {lab_pin.sym} 1280 2170 0 0 {name=l406 lab=tlo_inner}
+C {lab_pin.sym} 1280 2140 0 0 {name=l407 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 2140 0 0 {name=MNShi1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {outer high tap switch, NMOS half} 1660 2185 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1700 2110 0 0 {name=l408 lab=ghi}
+C {lab_pin.sym} 1660 2140 0 1 {name=l409 lab=outer}
+C {lab_pin.sym} 1700 2170 0 0 {name=l410 lab=thi}
+C {lab_pin.sym} 1700 2140 0 0 {name=l411 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2140 0 0 {name=MNShi2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inner high tap switch, NMOS half} 2080 2185 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 2110 0 0 {name=l412 lab=ghi}
+C {lab_pin.sym} 2080 2140 0 1 {name=l413 lab=inner}
+C {lab_pin.sym} 2120 2170 0 0 {name=l414 lab=thi_inner}
+C {lab_pin.sym} 2120 2140 0 0 {name=l415 lab=vss}

@@ -23,9 +23,10 @@ to a data converter.
           |        |  rstrap (rail strap)
   +-------v--------+--+   slice_on[15:0]   +-------------+  lo, hi  +--------+
   | sa_core: 16 slices|<-------------------| slice_ctrl  |<---------| window |<- rail, refp
-  | bleed, OTA, Crail |  bleed_hold, pd    |  (logic)    |          +--------+
-  +--------^----------+                    +-------------+--> ready, conv_en
-           | vbp, vbc, vbn
+  | bleed, OTA, Crail,|  bleed_hold, pd,   |  (logic)    |--------->| inner/ |
+  | boost             |  boost             +-------------+  ready   | outer  |
+  +--------^----------+                          |                  +--------+
+           | vbp, vbc, vbn                       +--> ready, conv_en
        +---+--+
        | bias |  (self-biased, start-up, power-down)
        +------+
@@ -163,11 +164,11 @@ the supply pin.
 | Bench | Deck | What it does |
 |---|---|---|
 | tone | `benches/tone.sp` | whole IP, reset, wake-up, 128 cycles of a 98.4375 MHz tone at -1 dBFS after ready |
-| wakeup | `benches/wakeup.sp` | whole IP, wake-up with a DC input in the middle of code 12, a rail load after ready that makes the count step, power-down and a second wake-up |
+| wakeup | `benches/wakeup.sp` | whole IP, wake-up with a DC input in the middle of code 12, a rail load that rises to 6 slices after ready and makes the count step, power-down with the load removed, and a second wake-up with the stepped count |
 | offset | `benches/offset.sp` | one comparator at tap 1 with a slow input staircase, run over 30 mismatch seeds |
-| window | `benches/window.sp` | window thresholds on a slow rail staircase, run over 30 mismatch seeds |
-| loop | `benches/loop.sp` | sa_core with bias and a DC load, loop broken at the OTA output, 0.1, 3 and 8 slices of bleed |
-| startup | `benches/startup.sp` | bias with sa_core as its load, enable step and 10 us supply ramp |
+| window | `benches/window.sp` | the four window thresholds, each found by bisection on a static rail inside one run, over 30 mismatch seeds |
+| loop | `benches/loop.sp` | sa_core with bias and a DC load, loop broken at the OTA output at 0.1, 3 and 8 slices of bleed, and the rest point swept from 0 to 10 slices of bleed |
+| startup | `benches/startup.sp` | bias with sa_core as its load, enable step and 10 us supply ramp, and the boost switched while the rail ramps |
 
 The tone and wakeup benches write their waveforms to the run folder, and the measurements in
 `measure/` compute the figures from the raw time points. Per-cycle charges are integrated from one

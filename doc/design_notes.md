@@ -16,6 +16,13 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | OTA gain of 3 to 4, input pair in triode at 8 slices of bleed | Replica loads at L = 0.13 um, input pair too short | Bleed and replica at L = 0.2 um, input pair 4 um by 0.5 um |
 | Phase margin 16 to 20 degrees with a longer bleed | L of 0.3 to 0.5 um narrowed the rest spread but loaded the OTA output with the bleed's gate | Bleed at 200 um by 0.2 um |
 | C_p read as 1.9 pF | Exciting vdd also moved the bias lines, whose transconductance read as capacitance | The reference copy's bias lines follow the excited supply |
+| No loop crossover at 8 slices of bleed with a wide, weak-inversion OTA pair | The tail sat at 0.35 to 0.4 V, the output device went into triode, and the loop gain fell below 0 dB | Input pair 32 um by 2 um and a bleed of 400 um by 0.3 um |
+| OTA offset near 1.9 mV at ff_hot from the loads alone | The replica loads' gm/I was about twice the input pair's | Input devices of 64 um2, 1 um wide divider units and a 4 um2 vbn diode (1.47 to 1.66 mV sigma at the rail) |
+| About 5 mV of added offset sigma from a short rppd that set the rest point | A 0.5 um by 1 um resistor mismatches badly | The whole upper divider unit is lengthened to 49.5 um instead |
+| The rest-point curve at ss_cold too flat, its upper inner crossing near 9 slices | An rppd gain resistor left the droop at ff_hot 1.7 times that at ss_cold | The OTA's gain resistor is rsil, whose positive temperature coefficient evens the gain out |
+| Phase margin 49.4 degrees at ff_hot at 3 slices | The larger input pair's gate loaded the divider's sense node | A 30 um by 30 um cap_cmim across the upper divider resistor (89 degrees or more) |
+| The loop bench overstated the rest point's mismatch (2.05 mV at tt) | The surplus came from a separate reference copy, 0.15 slice off the loop instance | The loop instance measures its own slice current and surplus |
+| Boost of 0.67 mA at ss_cold with the rail at 0.9 V | A 25 um by 0.5 um PMOS | Widened to 28 um (0.75 mA at ss_cold, 1.30 mA at ff_hot) |
 
 ## Ladder, comparator and window
 
@@ -28,6 +35,11 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | A StrongARM on the window divider could not reach 1 mV sigma | NMOS inputs of 100 um2 kick a 12 kohm tap by tens of mV, and PMOS inputs barely conduct at 1.14 V and -20 C with gates at 0.75 V | Static preamp with 160 um2 input devices ahead of the latch |
 | Window taps lagged (8 ns pole) and were kicked by 13 mV | The divider's resistance against the preamp's gate capacitance | cap_cmim compensation from the rail to each tap and from each tap to vss |
 | Window bench failed its own comparisons | `<` and `>` in a `let` of the ngspice control language redirect to files | `lt` and `gt` |
+| The first window bench read both thresholds 0.6 to 1.1 mV high | Its trip estimate counted one step late, and its 40 mV rail steps excited the preamp's memory | Each decision is a fresh transient at a static rail level, found by bisection |
+| A search of successive levels inside one transient missed by up to 0.8 mV at ff_hot | The preamp output settles 55% in one half cycle and keeps a 10% tail over about 100 ns | The rail never moves within a transient |
+| Two-decision transients read about 0.2 mV high | The kickback on the preamp gate reaches its steady state only after about 4 cycles | Four cycles per decision |
+| Window runs at ss_cold failed on decisions within microvolts of a threshold | The latch resolves slowly at such overdrive, and the output was at 0.83 V of 1.14 V at the capturing edge | Such a decision is given the rest of its cycle and must settle by then |
+| Gate compensation caps 1% short in ratio after the tap switch | They were sized from the gate capacitance in the notes | Re-sized against a rail-step simulation of each gate |
 
 ## Whole converter
 
@@ -61,3 +73,33 @@ schematic runs through `signoff sim` unless a note says otherwise.
 |---|---|---|
 | Loop bench drove the bleed the wrong way | The converter load's sign was inverted | Load current drawn from the rail |
 | Tone measurement accepted inverted codes one cycle late | At 63/128 of the clock an inverted previous sample equals the true sample 79 ps later, which the fitted aperture absorbs | Latency is fixed at the capturing edge, and the wake-up bench compares its DC code with an ideal quantizer |
+
+## Crossed corners
+
+`make crossed` runs the short benches once, without mismatch, at the four crossings that the
+specification's ranges allow, and the whole-IP wake-up at one of them. The corners are defined in
+`signoff/crossed/rind_flash_crossed.toml`, which CI does not run. Each figure below comes from the
+schematic, in the run `make crossed-short` on the working tree of the commit that adds this
+section.
+
+| Crossing | Process, supply, temperature, passives |
+|---|---|
+| ss_hv_cold | ss, 1.32 V, -20 C, res, cap and hbt at wcs |
+| ff_lv_hot | ff, 1.14 V, 85 C, bcs |
+| ss_cold_bcs | ss, 1.14 V, -20 C, bcs |
+| ff_hot_wcs | ff, 1.32 V, 85 C, wcs |
+
+| Figure (limit) | ss_hv_cold | ff_lv_hot | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|
+| phase margin, lowest over 0.1, 3 and 8 slices of bleed (45, and 50 on the schematic) | 96.0 deg | 91.7 deg | no crossover at 8 slices, see below | 81.6 deg |
+| bias start-up (100 ns) | 52.9 ns | 26.6 ns | 63.9 ns | 24.1 ns |
+| comparator 1 systematic offset (8 mV sigma) | 0.92 mV | 0.25 mV | 0.92 mV | 0.25 mV |
+| window thresholds from nominal, lo, hi, inner lo, inner hi (3 mV) | -0.20, -0.20, -0.23, -0.30 mV | -0.10, 0.04, -0.06, -0.10 mV | -0.28, -0.02, -0.21, -0.21 mV | -0.10, -0.16, -0.17, -0.24 mV |
+| bleed at the inner thresholds, lower (1 or more) and upper (7 or less), and span (2 or more) | 1.85, 6.15, 4.30 slices | 2.41, 5.29, 2.88 slices | 2.11, 5.73, 3.62 slices | 2.21, 5.55, 3.34 slices |
+
+At ss_cold_bcs the loop gain with 8 slices of bleed stays below 0 dB at every frequency, because
+the OTA's gain is set by its rsil load resistor, which is lowest at bcs, so the loop bench finds no
+crossover there and
+prints no phase margin; it gave 150 and 109 degrees at 0.1 and 3 slices. A loop without a
+crossover is not unstable, but the bench stops on the missing measure, so this case stays listed
+in `signoff/pending` until the bench reports a case without a crossover as such.
