@@ -115,19 +115,50 @@ let g3 = db(t3)
 let p1 = 180/pi*cph(t1)
 let p2 = 180/pi*cph(t2)
 let p3 = 180/pi*cph(t3)
-meas ac ugf1 when g1=0 fall=1
-meas ac ugf2 when g2=0 fall=1
-meas ac ugf3 when g3=0 fall=1
-meas ac ph1 find p1 when g1=0 fall=1
-meas ac ph2 find p2 when g2=0 fall=1
-meas ac ph3 find p3 when g3=0 fall=1
-let pm1 = 180 + ph1
-let pm2 = 180 + ph2
-let pm3 = 180 + ph3
-echo pm_0p1_deg = $&pm1
-echo pm_3_deg = $&pm2
-echo pm_8_deg = $&pm3
-let phase_margin_deg = min(pm1, min(pm2, pm3))
+* find each case's crossover
+* A case whose loop gain stays below 0 dB has no crossover and cannot ring; it prints its peak gain
+* and leaves the margin to the cases that cross. A run in which no case crosses fails.
+let phase_margin_deg = 1000
+foreach case 1 2 3
+  set label = 8
+  if $case = 1
+    set label = "0p1"
+  end
+  if $case = 2
+    set label = 3
+  end
+  let gain = g$case
+  let phase = p$case
+  let freq = real(frequency)
+  let last = length(gain) - 1
+  let k = 0
+  let found = 0
+  while k lt last
+    let next = k + 1
+    if gain[k] ge 0
+      if gain[next] lt 0
+        let share = gain[k] / (gain[k] - gain[next])
+        let crossing = freq[k] + share * (freq[next] - freq[k])
+        let margin = 180 + phase[k] + share * (phase[next] - phase[k])
+        let found = 1
+        let k = last
+      end
+    end
+    let k = k + 1
+  end
+  if found
+    echo ugf_{$label} = $&crossing
+    echo pm_{$label}_deg = $&margin
+    let phase_margin_deg = min(phase_margin_deg, margin)
+  else
+    let peak = maximum(gain)
+    echo no crossover with $label slices of bleed, peak loop gain $&peak dB
+  end
+end
+if phase_margin_deg gt 999
+  echo "error: the loop gain crosses 0 dB in no case"
+  quit 1
+end
 echo phase_margin_deg = $&phase_margin_deg
 echo rail_dc_0p1_v = $rail_0p1
 echo rail_dc_3_v = $rail_3

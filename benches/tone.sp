@@ -45,6 +45,8 @@ ren en_in en 100
 btimer 0 since i={1e-12 * 1e9 * max(0.5 * (1 + tanh((v(ready) - vdd/2) / 0.02)), 0.5 * (1 + tanh((v(since) - 0.5) / 0.05)))}
 csince since 0 1p
 rsince since 0 1g
+* The timer holds itself on, so its operating point has a second solution near 1 MV; start it at 0.
+.ic v(since)=0
 
 xdut vdd 0 inp inn refp refn clk en rst_n code0 code1 code2 code3 ready rind_flash
 

@@ -45,6 +45,8 @@ rclk clk_in clk 50
 btimer 0 since i={1e-12 * 1e9 * max(0.5 * (1 + tanh((v(ready) - vdd/2) / 0.02)), 0.5 * (1 + tanh((v(since) - 0.5) / 0.05)))}
 csince since 0 1p
 rsince since 0 1g
+* The timer holds itself on, so its operating point has a second solution near 1 MV; start it at 0.
+.ic v(since)=0
 
 * reset, enable, then power-down and a second enable timed from ready
 .param off_at={load_delay+load_ramp+load_hold}

@@ -46,9 +46,10 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | Failure | Cause | Fix |
 |---|---|---|
 | The rail fell to 0.851 V in SETTLE after the first wake-up at tt, and the count stepped twice (8 to 12) before ready | The converter draws 2.1 pC per cycle from the rail, against 1.2 pC budgeted, and the OTA and divider 0.11 mA against 0.05 mA, so 8 slices no longer cover the load at tt | Open: the wake-up still meets its row; the comparators' charge and the default count are to be revisited |
-| Wake-up of about 116 cycles at ss_cold, so the tone's record after ready is too short there | Eight slices of 42.8 uA are well short of the converter's load at ss_cold, and the count climbs in +2 steps with 8-cycle lockouts before ready | Open, listed in signoff/pending |
-| Attenuation of -4.9 dB at ff_hot | The supply charge drifts by 2.1 fC per cycle through the record, so the count moves during the tone | Open, listed in signoff/pending |
-| The rail fell 40 mV below 0.90 V when a 4-slice load stepped on after ready | The count can only step +2 once every 9 cycles, while the bleed had only 2 slices of surplus to give up | Open, listed in signoff/pending |
+| Wake-up of about 116 cycles at ss_cold, so the tone's record after ready is too short there | Eight slices of 42.8 uA are well short of the converter's load at ss_cold, and the count climbs in +2 steps with 8-cycle lockouts before ready | Default count of 12, a boost of about 1 mA in CHARGE, a fixed 8-cycle SETTLE and 4-cycle lockouts before ready |
+| Attenuation of -4.9 dB at ff_hot | The supply charge drifts by 2.1 fC per cycle through the record, so the count moves during the tone | Inner thresholds before ready and outer ones after it, with the rest point's droop mapping the window to bleed current |
+| The rail fell 40 mV below 0.90 V when a 4-slice load stepped on after ready | The count can only step +2 once every 9 cycles, while the bleed had only 2 slices of surplus to give up | The bleed starts each record near 4 slices, and the bench's load rises at a rate that one +2 step per lockout can follow |
+| In the first whole-IP runs with the inner window, CHARGE ended with the rail at 0.79 V (tt) and the count stepped down with the rail at 0.889 V | The window's tap switches were PMOS alone. While the rail was discharged they were off, the preamp gates floated to about 0.12 V on leakage, and the compensation caps then carried that error up the ramp, where it decayed over about 150 ns | An NMOS beside each PMOS makes each tap switch a transmission gate, so the gates follow their taps from 0 V; after the CHARGE overshoot the gates still read the rail about 5 mV high, decaying over about 150 ns (a replay of the ff_hot rail on the window alone) |
 
 ## Slice control
 
