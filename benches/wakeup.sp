@@ -16,9 +16,9 @@ rind-flash wake-up bench
 .param receiver=0.9
 .param lsb={2*(vrefp-vrefn)/16}
 .param dc_input={4.5*lsb}
-.param load_slices=6
+.param load_slices=3
 .param load_delay=30
-.param load_ramp=80
+.param load_ramp=40
 .param load_hold=80
 .param power_down=100
 
@@ -60,9 +60,9 @@ ren en_in en 100
 xdut vdd 0 inp inn refp refn clk en rst_n code0 code1 code2 code3 ready rind_flash
 
 * extra rail load after the first ready, off at power-down
-* A bench copy of one slice sets the load in slices of each corner. It ramps to six slices, more
-* than the bleed's surplus at ready, at a rate that one +2 step per lockout can follow, so the count
-* must step. The load is tied to the strap node inside the IP.
+* A bench copy of one slice sets the load in slices of each corner. It ramps to three slices, more
+* than the bleed's surplus at ready (about two), so the count must step, and little enough that a
+* count of 14 at ready can still cover it. The load is tied to the strap node inside the IP.
 xreplica_source replica_x xdut.vbp vdd vdd sg13_lv_pmos w=80u l=0.2u ng=20
 xreplica_cascode replica_d xdut.vbc replica_x vdd sg13_lv_pmos w=40u l=0.2u ng=10
 vreplica_meter replica_d replica_rail 0
