@@ -196,10 +196,12 @@ first reading.
        115-minute limit, and the window's 90 mismatch runs cost 2.3 CPU hours, so a slower machine
        would fail CI's limit.
      - high
-     - The whole-IP benches end 132 cycles (tone) or 12 cycles (wake-up) after ready and time their
-       load and power-down from ready, so that no corner simulates idle cycles. The tone uses KLU and
-       the wake-up a coarser tolerance, each judged against a run with reltol halved. A window seed
-       takes four bisections in one run.
+     - The whole-IP benches end 131 cycles (tone) or 12 cycles (wake-up) after ready and time their
+       load and power-down from ready, so that no corner simulates idle cycles. The wake-up runs at
+       reltol 1e-3, which gave the same figures as a run at 5e-4; the tone runs its wake-up at 1e-3
+       and its record at 1e-4 with KLU. A window seed takes four bisections in one run (about
+       20 s). The tone still takes more than 66 CPU minutes at tt, against 40, so this row stays
+       open in signoff/pending.
      - CPU times in the README; CI's log of cores and wall time
    * - 19
      - A held count that no longer fits (a held 16 at ff_hot once the load has gone) rests the rail

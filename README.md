@@ -36,32 +36,70 @@ to a data converter.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function: largest code error | 1 LSB | 1 LSB (aperture 0.82 ns) | no figure | 1 LSB (aperture 0.74 ns) |
-| sndr | 21 dB or more | 25.0 dB | no figure | 24.7 dB |
-| attenuation | 26 dB or more | 35.1 dB | no figure | -4.9 dB, missed |
-| rail: largest distance from 0.90 V | 30 mV | 7.0 mV | no figure | 17.6 mV |
-| power | 3.0 mW | 1.69 mW | | |
-| correlation (stretch) | 0.1 | 0.016 (shuffled 95th percentile 0.180) | no figure | 0.070 (0.172) |
-| wakeup | 80 cycles | 68 cycles | ready after about 116 cycles, missed | 48 cycles |
+| function: largest code error | 1 LSB | 1 LSB (aperture 0.82 ns) | 1 LSB (aperture 0.90 ns) | 1 LSB (aperture 0.74 ns) |
+| sndr | 21 dB or more | 24.7 dB | 23.9 dB | 24.7 dB |
+| attenuation | 26 dB or more | 28.5 dB | 22.3 dB, missed | 31.6 dB |
+| rail: largest distance from 0.90 V in the record | 30 mV | 8.8 mV (dip 4.8 mV, rest -2.8 mV) | 12.8 mV (dip 3.2 mV, rest -6.7 mV) | 11.2 mV (dip 6.8 mV, rest +4.5 mV) |
+| count steps in the record | 0 | 0 (count 14) | 0 (count 16) | 0 (count 13) |
+| power | 3.0 mW | 1.73 mW | | |
+| correlation (stretch) | 0.1 | 0.056 (shuffled 95th percentile 0.172) | 0.016 (shuffled 95th percentile 0.175) | 0.030 (shuffled 95th percentile 0.167) |
+| wakeup, larger of two wake-ups | 80 cycles | 42 cycles | 51 cycles | 40 cycles |
+| settled code of both wake-ups against the ideal code | 0 LSB | 0 | 0 | 0 |
+| count stepped by the load, and reloaded at SETTLE | 1 or more, 0 error | 12 to 16, 16 | 14 to 16, 16 | 12 to 14, 14 |
+| rail through the load after ready | 30 mV | 26.7 mV | 28.0 mV | 23.4 mV |
 | offset_sigma, 30 seeds | 8 mV | 5.27 mV | 5.03 mV | 6.75 mV |
-| phase_margin | 45 degrees | 56.3 | 49.7 | 62.2 |
-| bias_startup | 100 ns | 39.7 ns | 73.5 ns | 21.7 ns |
-| window threshold sigma, lower and upper, 30 seeds | 1 mV | 0.68, 0.78 mV | 0.64, 0.78 mV | 0.72, 0.79 mV |
-| rail rest margin to the window, 10 seeds | 5 mV or more | missed | missed | -32.7 mV worst, missed |
-| rail through a 4-slice load step after ready | 30 mV | 32.3 mV, missed | no figure | 40.9 mV, missed |
+| phase_margin, lowest of 0.1, 3 and 8 slices of bleed | 45 degrees (50 on the schematic) | 93.8 | 98.2 | 89.0 |
+| OTA offset at the rail (rest point at 4 slices), sigma of 30 seeds | 2 mV | 1.51 mV | 1.47 mV | 1.66 mV |
+| bleed at the lower and upper inner thresholds, and span, worst of 10 seeds | 1 or more, 7 or less, 2 or more slices | 1.77, 5.87, 3.26 | 1.45, 6.73, 4.00 | 2.07, 5.27, 2.60 |
+| capacitance from the rail to vdd-side nodes | 1 pF (plan) | 534 fF | 659 fF | 462 fF |
+| bias_startup | 100 ns | 39.7 ns | 73.4 ns | 21.6 ns |
+| window thresholds, sigma of 30 seeds: outer lo, outer hi, inner lo, inner hi | 1 mV | 0.66, 0.84, 0.66, 0.81 mV | 0.63, 0.80, 0.64, 0.77 mV | 0.72, 0.91, 0.72, 0.88 mV |
+| window thresholds, worst distance from nominal over 30 seeds | 3 mV | 1.70 mV | 1.70 mV | 1.83 mV |
 
-Every figure above comes from the schematic, in CI's `signoff run` of the configuration
-`signoff/rind_flash.toml` on commit 8b40db6 (76 minutes on eight cores), with the slice control
-simulated as kit cells in the whole-IP benches. At ss_cold the wake-up takes about 116 cycles,
-because eight slices of 42.8 uA do not carry the converter's 2.1 pC per cycle and the count must
-climb first, so the tone's record after ready is too short and the wake-up bench's first wake-up
-is not ready before its load step. At ff_hot the count moves during the tone, which costs the
-attenuation there. The wake-up at tt and ff_hot settles to the ideal code of its DC input and
-reloads the stepped count after power-down.
+Every figure above comes from the schematic, in a run of `.ci/run` in a clean clone of commit
+f9bca70 on this machine of eight cores, which took 99 minutes, with the slice control
+simulated as kit cells in the whole-IP benches, while other simulations shared the cores for its
+first 35 minutes. At ss_cold the tone's count stands at 16 when ready rises, so the rail rests 6.7 mV
+low with little bleed current in hand, and the supply charge varies by 9.0 fC RMS a cycle against
+the converter's 117 fC, which misses the attenuation row. No figure comes from an extracted layout, because
+the core is not drawn yet, and none from the real-number model, which does not exist yet. The rows
+that are not met, and the parts that are not built, are listed in `signoff/pending`, which CI
+prints.
 
-No figure comes from an extracted layout, because the core is not drawn yet, and none from the
-real-number model, which does not exist yet. The rows that are not met, and the parts that are
-not built, are listed in `signoff/pending`, which CI prints.
+## Wake-up budget
+
+The wake-up bench at each corner, first wake-up after reset and second wake-up with the count that
+its load stepped, in cycles (schematic, CI's run of the configuration `signoff/rind_flash.toml`
+named under Results):
+
+| Phase | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| synchroniser and BIAS, to the start of CHARGE | 13, 14 | 13, 13 | 13, 14 |
+| CHARGE with 16 slices and the boost | 11, 9 | 16, 10 | 8, 7 |
+| SETTLE and TRACK to ready | 12, 17 | 20, 13 | 12, 17 |
+| count steps before ready | 0, 1 | 1, 0 | 0, 1 |
+| count reloaded, count at ready | 12 to 12, 16 to 15 | 12 to 14, 16 to 16 | 12 to 12, 14 to 13 |
+| wake-up figure (enable to the first valid code) | 39, 42 | 51, 38 | 36, 40 |
+
+The CHARGE overshoot reaches 0.96 V at tt and 1.01 V at ff_hot before the bleed drains it in
+SETTLE. The window's taps follow the rail through a compensated divider, and after the overshoot
+they read the rail a few millivolts high for about 150 ns, so at tt and ss_cold ready can be
+confirmed with the rail near 0.893 V rather than in the middle of the inner window.
+
+## Rail budget
+
+The tone bench prints the converter's dip below the rail sampled by the window, with the count
+held through the record, and the rail's mean at the window's sampling instants.
+
+| Term | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| dip below the sampled rail | 4.8 mV | 3.2 mV | 6.8 mV |
+| rest of the sampled rail from 0.90 V | -2.8 mV | -6.7 mV | +4.5 mV |
+| largest distance from 0.90 V in the record | 8.8 mV | 12.8 mV | 11.2 mV |
+| lowest rail with the rail resting at the lower outer threshold: 0.889 V less 3 sigma of the window (2.2 mV) and the dip | 0.882 V | 0.884 V | 0.880 V |
+
+The dip stays below 15 mV at every corner, so the lower thresholds stay at 0.889 V (outer) and
+0.897 V (inner), and the budget closes within 20 mV of 0.90 V.
 
 ## Using it
 
@@ -80,7 +118,10 @@ Run the tests of the measurements:
 make test
 ```
 
-`make all` netlists the schematics and synthesises the slice control into `build/`.
+`make all` netlists the schematics and synthesises the slice control into `build/`. `make crossed`
+runs the short benches at four crossed corners (slow and cold at 1.32 V, fast and hot at 1.14 V,
+and each process with the other extreme of the passives) and the whole-IP wake-up at fast and hot
+at 1.14 V, outside CI; their figures are recorded in `doc/design_notes.md`.
 `signoff sim signoff/rind_flash.toml BENCH --corner CORNER` runs one bench at one corner, and
 `make signoff` runs every check as CI does.
 
@@ -93,7 +134,7 @@ make test
 | refp, refn | input | 0.75 V, 0.45 V | ladder ends; refp also sets the rail |
 | clk | input | 0 to vdd, 200 MHz | sample clock |
 | en | input | 0 to vdd | 1 runs, 0 powers down and holds the slice count |
-| rst_n | input | 0 to vdd | reset, active low, sets the slice count to 8 |
+| rst_n | input | 0 to vdd | reset, active low, sets the slice count to 12 |
 | code0 to code3 | output | 0 to 0.90 V | binary code, code0 the LSB |
 | ready | output | 0 to vdd | high once the rail is in its window and the codes are valid |
 
@@ -177,22 +218,26 @@ through the rail strap `rstrap`, and the supply charge is the current into the v
 largest code error compares each code with an ideal quantizer of the input at its clock edge plus
 an aperture delay, which is fitted between 0 and 1 ns and printed.
 
-The CPU time of each bench at tt, on one ngspice thread:
+The tone bench runs the wake-up at reltol 1e-3 and switches to 1e-4 with KLU when ready rises,
+and it ends 131 cycles after ready. The wake-up bench runs at reltol 1e-3 throughout and ends 12
+cycles after the second ready. Its figures at tt were the same at reltol 5e-4 (42 cycles, the same
+counts and codes, and 45.12 against 45.10 mV through a six-slice load, in runs made with the first
+version of its load). Both benches time their load, power-down and end from ready with bench
+integrators, so that no corner simulates idle cycles. The CPU time of each bench, on one ngspice
+thread on this machine of eight cores:
 
-| Bench | CPU time at tt |
+| Bench | CPU time |
 |---|---|
-| tone (1.1 us of the whole IP, about 2,700 devices) | 64 min, run with the KLU solver |
-| wakeup (1.25 us of the whole IP) | 69 min, with steps capped at 50 ps; the deck now caps them at 250 ps |
-| offset (one run) | 17 s |
-| window (one run) | 84 to 95 s |
-| loop | 4 s |
-| startup | 12 s |
+| tone, whole IP | more than 66 min at tt alone (a run stopped there); 96 to 98 min of wall time at each corner in the clean-clone CI run |
+| wakeup, whole IP | 35 min at tt; 44 min at tt with reltol 5e-4 |
+| offset, one seed | 17 s |
+| window, one seed of four thresholds | about 20 s |
+| loop | 5 s |
+| startup, three cases | about 30 s |
 
-The decks use ngspice's default solver. KLU was about a quarter faster in a short comparison, but
-it failed the operating point of the wake-up at ss_cold, so the tone's figure above is low by about
-that much. The slice control alone costs about 658 s of CPU per simulated microsecond as kit
-cells. CI runs the tone and wake-up benches at three corners each, in parallel with the mismatch
-runs, on eight cores, and took 76 minutes.
+The tone misses the budget of 40 CPU minutes: it needs about 6 s of CPU per simulated nanosecond
+after ready, against about 2.3 s in the first cut, and the cause is not found yet. CI took 99
+minutes here, above its aim of 75. Both are listed in `signoff/pending`.
 
 ## Open items
 

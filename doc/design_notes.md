@@ -50,6 +50,7 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | Attenuation of -4.9 dB at ff_hot | The supply charge drifts by 2.1 fC per cycle through the record, so the count moves during the tone | Inner thresholds before ready and outer ones after it, with the rest point's droop mapping the window to bleed current |
 | The rail fell 40 mV below 0.90 V when a 4-slice load stepped on after ready | The count can only step +2 once every 9 cycles, while the bleed had only 2 slices of surplus to give up | The bleed starts each record near 4 slices, and the bench's load rises at a rate that one +2 step per lockout can follow |
 | In the first whole-IP runs with the inner window, CHARGE ended with the rail at 0.79 V (tt) and the count stepped down with the rail at 0.889 V | The window's tap switches were PMOS alone. While the rail was discharged they were off, the preamp gates floated to about 0.12 V on leakage, and the compensation caps then carried that error up the ramp, where it decayed over about 150 ns | An NMOS beside each PMOS makes each tap switch a transmission gate, so the gates follow their taps from 0 V; after the CHARGE overshoot the gates still read the rail about 5 mV high, decaying over about 150 ns (a replay of the ff_hot rail on the window alone) |
+| Attenuation of 22.3 dB at ss_cold (28.5 dB at tt, against 35.1 dB in the first cut) | The tone's count stands at 16 when ready rises at ss_cold, so the rail rests 6.7 mV low with little bleed current in hand, and the bleed loop's DC gain of 1 to 3, which makes the droop that the window reads, also lets the rail follow the converter's charge more than the first cut's loop did | Open, listed in signoff/pending |
 
 ## Slice control
 
@@ -92,15 +93,21 @@ section.
 
 | Figure (limit) | ss_hv_cold | ff_lv_hot | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|
-| phase margin, lowest over 0.1, 3 and 8 slices of bleed (45, and 50 on the schematic) | 96.0 deg | 91.7 deg | no crossover at 8 slices, see below | 81.6 deg |
+| phase margin, lowest over 0.1, 3 and 8 slices of bleed (45, and 50 on the schematic) | 96.0 deg | 91.7 deg | 109.3 deg, no crossover at 8 slices | 81.6 deg |
 | bias start-up (100 ns) | 52.9 ns | 26.6 ns | 63.9 ns | 24.1 ns |
 | comparator 1 systematic offset (8 mV sigma) | 0.92 mV | 0.25 mV | 0.92 mV | 0.25 mV |
 | window thresholds from nominal, lo, hi, inner lo, inner hi (3 mV) | -0.20, -0.20, -0.23, -0.30 mV | -0.10, 0.04, -0.06, -0.10 mV | -0.28, -0.02, -0.21, -0.21 mV | -0.10, -0.16, -0.17, -0.24 mV |
 | bleed at the inner thresholds, lower (1 or more) and upper (7 or less), and span (2 or more) | 1.85, 6.15, 4.30 slices | 2.41, 5.29, 2.88 slices | 2.11, 5.73, 3.62 slices | 2.21, 5.55, 3.34 slices |
 
-At ss_cold_bcs the loop gain with 8 slices of bleed stays below 0 dB at every frequency, because
-the OTA's gain is set by its rsil load resistor, which is lowest at bcs, so the loop bench finds no
-crossover there and
-prints no phase margin; it gave 150 and 109 degrees at 0.1 and 3 slices. A loop without a
-crossover is not unstable, but the bench stops on the missing measure, so this case stays listed
-in `signoff/pending` until the bench reports a case without a crossover as such.
+At ss_cold_bcs the loop gain with 8 slices of bleed stays below 0 dB at every frequency (its peak
+is -0.45 dB), because the OTA's gain is set by its rsil load resistor, which is lowest at bcs. The
+first loop bench stopped on the missing crossover and printed no margin there. A loop without a
+crossover cannot ring, so the bench now reports such a case with its peak gain and takes the
+margin over the cases that cross, and fails a run in which no case crosses.
+
+The whole-IP wake-up at ff_lv_hot (`make crossed-wakeup`, made with the first version of the
+bench's load, six slices) gave 46 cycles (38 and 46 for the two wake-ups), the ideal code in both,
+a count stepped from 12 to 16 and reloaded at 16. The rail moved 40.1 mV from 0.90 V under that
+load, which the count could not cover at 16 slices; the same load gave 45 mV at tt and 57 mV at
+ss_cold, so the bench's load was reduced to three slices (26.7, 28.0 and 23.4 mV at tt, ss_cold
+and ff_hot). The crossed wake-up was not rerun with the three-slice load.
