@@ -57,14 +57,14 @@ to a data converter.
 | window thresholds, worst distance from nominal over 30 seeds | 3 mV | 1.70 mV | 1.70 mV | 1.83 mV |
 
 Every figure above comes from the schematic, in a run of `.ci/run` in a clean clone of commit
-f9bca70 on this machine of eight cores, which took 99 minutes, with the slice control
-simulated as kit cells in the whole-IP benches, while other simulations shared the cores for its
-first 35 minutes. At ss_cold the tone's count stands at 16 when ready rises, so the rail rests 6.7 mV
-low with little bleed current in hand, and the supply charge varies by 9.0 fC RMS a cycle against
-the converter's 117 fC, which misses the attenuation row. No figure comes from an extracted layout, because
-the core is not drawn yet, and none from the real-number model, which does not exist yet. The rows
-that are not met, and the parts that are not built, are listed in `signoff/pending`, which CI
-prints.
+f9bca70 on this machine of eight cores, which took 99 minutes, with the slice control simulated as
+kit cells in the whole-IP benches, while other simulations shared the cores for its first 35
+minutes. At ss_cold the tone's count stands at 16 when ready rises, so the rail rests 6.7 mV low
+with little bleed current in hand, and the supply charge varies by 9.0 fC RMS a cycle against the
+converter's 117 fC, which misses the attenuation row. No figure comes from an extracted layout,
+because the core is not drawn yet, and none from the real-number model, which does not exist yet.
+The rows that are not met, and the parts that are not built, are listed in `signoff/pending`, which
+CI prints.
 
 ## Wake-up budget
 
