@@ -280,6 +280,13 @@ def wakeup_record(first_ready=40, second_ready=30, code=12, late_codes=(), held=
     return table
 
 
+def second_wakeup_counts(table, count):
+    """Replace the slice count from the second enable on (cycle 150) with count, per point or fixed."""
+    cycle = np.arange(table["time"].size) // syn.POINTS
+    for k in range(16):
+        table[f"s{k}"] = np.where(cycle >= 150, np.where(k < count, syn.VDD, 0.0), table[f"s{k}"])
+
+
 @pytest.mark.parametrize("first, second", [(40, 30), (30, 40)])
 def test_wakeup_takes_the_slower_wakeup(first, second):
     figures = wakeup.measure(wakeup_record(first, second), syn.VREFP, syn.VREFN, syn.VDD)
@@ -308,9 +315,7 @@ def test_wakeup_inverted_code_is_caught():
 
 def test_wakeup_lost_count_is_caught():
     table = wakeup_record()
-    cycle = np.arange(table["time"].size) // syn.POINTS
-    for k in range(16):
-        table[f"s{k}"] = np.where(cycle >= 150, np.where(k < 8, syn.VDD, 0.0), table[f"s{k}"])
+    second_wakeup_counts(table, 8)
     figures = wakeup.measure(table, syn.VREFP, syn.VREFN, syn.VDD)
     assert figures["count_reload_error"] == 6
 
@@ -319,9 +324,7 @@ def test_wakeup_reload_is_read_at_the_start_of_settle():
     # The count reloaded at SETTLE's start, not the count that TRACK reaches by ready
     table = wakeup_record()
     cycle = np.arange(table["time"].size) // syn.POINTS
-    later = np.where(cycle >= 175, 10, 14)
-    for k in range(16):
-        table[f"s{k}"] = np.where(cycle >= 150, np.where(k < later, syn.VDD, 0.0), table[f"s{k}"])
+    second_wakeup_counts(table, np.where(cycle >= 175, 10, 14))
     figures = wakeup.measure(table, syn.VREFP, syn.VREFN, syn.VDD)
     assert figures["reloaded_count"] == 14
     assert figures["count_reload_error"] == 0
@@ -330,9 +333,7 @@ def test_wakeup_reload_is_read_at_the_start_of_settle():
 def test_wakeup_default_reloaded_then_stepped_is_caught():
     table = wakeup_record()
     cycle = np.arange(table["time"].size) // syn.POINTS
-    stepped = np.where(cycle >= 175, 14, 12)
-    for k in range(16):
-        table[f"s{k}"] = np.where(cycle >= 150, np.where(k < stepped, syn.VDD, 0.0), table[f"s{k}"])
+    second_wakeup_counts(table, np.where(cycle >= 175, 14, 12))
     figures = wakeup.measure(table, syn.VREFP, syn.VREFN, syn.VDD)
     assert figures["reloaded_count"] == 12
     assert figures["count_reload_error"] == 2
