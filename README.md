@@ -228,8 +228,8 @@ thread on this machine of eight cores:
 
 | Bench | CPU time |
 |---|---|
-| tone, whole IP | more than 66 min at tt alone (a run stopped there); 96 to 98 min of wall time at each corner in the clean-clone CI run |
-| wakeup, whole IP | 35 min at tt; 44 min at tt with reltol 5e-4 |
+| tone, whole IP | more than 66 min at tt alone (a run stopped there); 98, 96 and 97 min of wall time at tt, ss_cold and ff_hot in the clean-clone CI run |
+| wakeup, whole IP | 35 min at tt alone; 44 min at tt with reltol 5e-4; 41 min of wall time at each corner in the clean-clone CI run |
 | offset, one seed | 17 s |
 | window, one seed of four thresholds | about 20 s |
 | loop | 5 s |
@@ -237,7 +237,8 @@ thread on this machine of eight cores:
 
 The tone misses the budget of 40 CPU minutes: it needs about 6 s of CPU per simulated nanosecond
 after ready, against about 2.3 s in the first cut, and the cause is not found yet. CI took 99
-minutes here, above its aim of 75. Both are listed in `signoff/pending`.
+minutes here, above its aim of 75. The wall times of the clean-clone run are CPU times only
+roughly, because more runs than cores shared the machine for part of it. Both are listed in `signoff/pending`.
 
 ## Open items
 

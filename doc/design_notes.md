@@ -75,6 +75,9 @@ schematic runs through `signoff sim` unless a note says otherwise.
 |---|---|---|
 | Loop bench drove the bleed the wrong way | The converter load's sign was inverted | Load current drawn from the rail |
 | Tone measurement accepted inverted codes one cycle late | At 63/128 of the clock an inverted previous sample equals the true sample 79 ps later, which the fitted aperture absorbs | Latency is fixed at the capturing edge, and the wake-up bench compares its DC code with an ideal quantizer |
+| The tone at ff_hot stopped one cycle after ready with no record | The bench timer that holds itself on once ready has risen had a second operating point near 1 MV, which the solver found at ff_hot | `.ic v(since)=0` starts the timer at zero |
+| The first wake-up bench stopped on `v(tail): no such node` | A `stop when` condition reads only saved vectors, and the timer nodes were not saved | The timers are in the `.save` lists |
+| The rail moved 45 mV (tt) and 57 mV (ss_cold) through the wake-up bench's six-slice load | With the count at 12 to 14 at ready, 16 slices could not cover the converter and six more slices | The load ramps to three slices, more than the bleed's surplus at ready and within reach of the count |
 
 ## Crossed corners
 
