@@ -7,7 +7,7 @@ rind-flash tone bench
 .include build/netlist/window.spice
 .include build/netlist/bias.spice
 .include build/netlist/clock.spice
-.include build/netlist/slice_ctrl.spice
+.include build/netlist/slice_ctrl_event.spice
 .include spice/converter.spice
 .include spice/rind_flash.spice
 
@@ -68,7 +68,9 @@ cready ready 0 10f
 
 * solver and tolerances
 * The wake-up runs at reltol 1e-3, as the wake-up bench does, and the record from ready on at
-* 1e-4, which the per-cycle charges need. KLU is about a seventh faster than the default solver.
+* 2e-4: at tt it gave 28.54 dB of attenuation and 4.37 fC of supply spread against 28.45 dB and
+* 4.39 fC at 1e-4, where 1e-3 moves the per-cycle charges by 7 to 14 fC. KLU is about a seventh
+* faster than the default solver.
 .option klu reltol=1e-3
 
 .control
@@ -77,7 +79,7 @@ set wr_vecnames
 stop when v(ready) > 0.5
 run
 delete all
-option reltol=1e-4
+option reltol=2e-4
 stop when v(since) > 655
 resume
 let vin = v(sigp) - v(sign)
@@ -102,4 +104,6 @@ let s13 = v(xdut.s13)
 let s14 = v(xdut.s14)
 let s15 = v(xdut.s15)
 wrdata tone.dat clk ready vin isupply icore vsupply rail code0 code1 code2 code3 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
+* report the simulator's time for the CPU budget
+rusage time
 .endc

@@ -7,7 +7,7 @@ rind-flash wake-up bench
 .include build/netlist/window.spice
 .include build/netlist/bias.spice
 .include build/netlist/clock.spice
-.include build/netlist/slice_ctrl.spice
+.include build/netlist/slice_ctrl_event.spice
 .include spice/converter.spice
 .include spice/rind_flash.spice
 
@@ -16,9 +16,10 @@ rind-flash wake-up bench
 .param receiver=0.9
 .param lsb={2*(vrefp-vrefn)/16}
 .param dc_input={4.5*lsb}
-.param load_slices=3
+.param load_rate=0.06
+.param load_max=6
 .param load_delay=30
-.param load_ramp=40
+.param load_ramp=100
 .param load_hold=80
 .param power_down=100
 
@@ -60,16 +61,31 @@ ren en_in en 100
 xdut vdd 0 inp inn refp refn clk en rst_n code0 code1 code2 code3 ready rind_flash
 
 * extra rail load after the first ready, off at power-down
-* A bench copy of one slice sets the load in slices of each corner. It ramps to three slices, more
-* than the bleed's surplus at ready (about two), so the count must step, and little enough that a
-* count of 14 at ready can still cover it. The load is tied to the strap node inside the IP.
-xreplica_source replica_x xdut.vbp vdd vdd sg13_lv_pmos w=80u l=0.2u ng=20
-xreplica_cascode replica_d xdut.vbc replica_x vdd sg13_lv_pmos w=40u l=0.2u ng=10
+* A bench copy of one slice sets the load in slices of each corner. The load rises at 0.06 slice
+* a nanosecond from 30 ns after ready until the count has stepped, and then holds, so that it
+* always takes more than the bleed can give up before the rail reaches the lower outer threshold,
+* and no more than one +2 step covers, whatever bleed current the wake-up left in hand. It stops
+* at 6 slices. The load is tied to the strap node inside the IP.
+xreplica_source replica_x xdut.vbp vdd vdd sg13_lv_pmos w=96u l=0.2u ng=24
+xreplica_cascode replica_d xdut.vbc replica_x vdd sg13_lv_pmos w=48u l=0.2u ng=12
 vreplica_meter replica_d replica_rail 0
 vreplica_rail replica_rail 0 0.9
 bload_gate load 0 v={vdd * 0.5 * (tanh((v(since) - load_delay) / 0.02) - tanh((v(since) - off_at) / 0.02))}
 rload_gate load 0 1meg
-bload xdut.rail_core 0 i={load_slices * i(vreplica_meter) * min(1, max(0, (v(since) - load_delay) / load_ramp)) * v(load) / vdd}
+bload xdut.rail_core 0 i={v(slices) * i(vreplica_meter) * v(load) / vdd}
+
+* slice count, and the count held from 5 ns after ready on
+bcount count 0 v={(v(xdut.s0) + v(xdut.s1) + v(xdut.s2) + v(xdut.s3) + v(xdut.s4) + v(xdut.s5) + v(xdut.s6) + v(xdut.s7) + v(xdut.s8) + v(xdut.s9) + v(xdut.s10) + v(xdut.s11) + v(xdut.s12) + v(xdut.s13) + v(xdut.s14) + v(xdut.s15)) / vdd}
+rcount count 0 1meg
+bheld 0 held i={1e-3 * (v(count) - v(held)) * 0.5 * (1 - tanh((v(since) - 5) / 0.5))}
+cheld held 0 1p
+rheld held 0 1g
+
+* load in slices, rising until the count has stepped up
+bgrow 0 slices i={1e-12 * 1e9 * load_rate * 0.5 * (tanh((v(since) - load_delay) / 0.02) - tanh((v(since) - off_at) / 0.02)) * 0.5 * (1 - tanh((v(count) - v(held) - 0.5) / 0.05)) * 0.5 * (1 - tanh((v(slices) - load_max) / 0.01))}
+cgrow slices 0 1p
+rgrow slices 0 1g
+.ic v(slices)=0
 
 * time since the second ready, in ns
 btail 0 tail i={1e-12 * 1e9 * 0.5 * (1 + tanh((v(ready) - vdd/2) / 0.02)) * 0.5 * (1 + tanh((v(since) - on_at - 5) / 0.5))}
@@ -85,7 +101,7 @@ xrx2 rx2 clkrx code2 vrx vrx 0 sg13g2_dfrbpq_1
 xrx3 rx3 clkrx code3 vrx vrx 0 sg13g2_dfrbpq_1
 cready ready 0 10f
 
-.save v(clk) v(en) v(ready) v(sigp) v(sign) v(xdut.rail) v(load) v(xdut.conv_en) v(since) v(tail)
+.save v(clk) v(en) v(ready) v(sigp) v(sign) v(xdut.rail) v(load) v(xdut.conv_en) v(since) v(tail) v(slices) v(count) v(held)
 .save v(code0) v(code1) v(code2) v(code3)
 .save v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.s6) v(xdut.s7) v(xdut.s8) v(xdut.s9) v(xdut.s10) v(xdut.s11) v(xdut.s12) v(xdut.s13) v(xdut.s14) v(xdut.s15)
 * The run ends 12 cycles after the second ready; the stop time only bounds a wake-up that fails.
@@ -120,4 +136,6 @@ let s13 = v(xdut.s13)
 let s14 = v(xdut.s14)
 let s15 = v(xdut.s15)
 wrdata wakeup.dat clk en ready vin rail load conv_en code0 code1 code2 code3 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
+* report the simulator's time for the CPU budget
+rusage time
 .endc

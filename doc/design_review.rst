@@ -199,9 +199,9 @@ first reading.
      - The whole-IP benches end 131 cycles (tone) or 12 cycles (wake-up) after ready and time their
        load and power-down from ready, so that no corner simulates idle cycles. The wake-up runs at
        reltol 1e-3, which gave the same figures as a run at 5e-4; the tone runs its wake-up at 1e-3
-       and its record at 1e-4 with KLU. A window seed takes four bisections in one run (about
-       20 s). The tone still takes more than 66 CPU minutes at tt, against 40, so this row stays
-       open in signoff/pending.
+       and its record at 2e-4 with KLU, which gave the attenuation at tt within 0.1 dB of a run at
+       1e-4. A window seed takes four bisections in one run (about 20 s). The slice control acts
+       in the whole-IP benches as an event model of its gate netlist (row 24).
      - CPU times in the README; CI's log of cores and wall time
    * - 19
      - A held count that no longer fits (a held 16 at ff_hot once the load has gone) rests the rail
@@ -230,6 +230,27 @@ first reading.
      - medium
      - No sample counts towards ready before the fixed SETTLE has ended.
      - wakeup and tone benches print the count at ready, and the tone the rail's rest point
+   * - 23
+     - Found in the tone at ss_cold with larger slices: after the wake-up's ramp from 0 to 0.96 V
+       the window's compensated preamp gates read the rail 18 mV high, decaying over about 140 ns,
+       so ready was confirmed with the rail at 0.883 V and the count at 12, and the count stepped
+       during the record.
+     - high
+     - The window's divider is four times wider and has no compensation caps, so its taps follow
+       the rail within about 2 ns; the thresholds are centred again by the upper arm.
+     - tone_count_steps and attenuation rows at ss_cold; window rows for the thresholds
+   * - 24
+     - The slice control as 1,310 kit-cell transistors is half of the whole-IP benches' devices, and
+       device evaluation is 91% of their CPU time, so the tone cannot meet its 40 CPU minutes on
+       transistors at the reltol that its charges need.
+     - high
+     - The whole-IP benches run the synthesised gate netlist, with each cell's function from the
+       kit's Liberty file, as an event model in Icarus Verilog through ngspice's d_cosim, with its
+       outputs driven rail to rail after 0.3 ns. Its supply current is not simulated: after ready
+       the logic's inputs hold and its clocking repeats every cycle, so its charge is the same in
+       every cycle and does not enter the attenuation, and the power row at tt leaves out the
+       logic's own draw.
+     - tone and wakeup rows; CPU times in the README
 
 The first cut's rail_rest row asked the rest point to lie inside the outer window with 5 mV of
 margin at 0.1, 3 and 8 slices of bleed. The revised loop uses the droop on purpose, so that at 0.1

@@ -16,25 +16,25 @@ C {lab_pin.sym} 20 30 0 0 {name=l0 lab=xa}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=vbp}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l3 lab=vdd}
-T {one slice source, 64 uA} 40 40 0 0 0.2 0.2 {}
+T {reference source, 64 uA, 5/6 of a slice} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MREFAC l=0.2u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 30 0 0 {name=l4 lab=na}
 C {lab_pin.sym} 400 0 0 0 {name=l5 lab=vbc}
 C {lab_pin.sym} 440 -30 0 0 {name=l6 lab=xa}
 C {lab_pin.sym} 440 0 0 0 {name=l7 lab=vdd}
-T {one slice cascode} 460 40 0 0 0.2 0.2 {}
+T {reference cascode, 5/6 of a slice} 460 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=MREFB l=0.2u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 30 0 0 {name=l8 lab=xb}
 C {lab_pin.sym} 820 0 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} 860 -30 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 860 0 0 0 {name=l11 lab=vdd}
-T {one slice source, 64 uA} 880 40 0 0 0.2 0.2 {}
+T {reference source, 64 uA, 5/6 of a slice} 880 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MREFBC l=0.2u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 30 0 0 {name=l12 lab=vbp}
 C {lab_pin.sym} 1240 0 0 0 {name=l13 lab=vbc}
 C {lab_pin.sym} 1280 -30 0 0 {name=l14 lab=xb}
 C {lab_pin.sym} 1280 0 0 0 {name=l15 lab=vdd}
-T {one slice cascode, closes the vbp diode} 1300 40 0 0 0.2 0.2 {}
+T {reference cascode, closes the vbp diode} 1300 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=MBETA1 l=0.3u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 0 {name=l16 lab=na}
 C {lab_pin.sym} 1660 0 0 0 {name=l17 lab=na}

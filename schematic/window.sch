@@ -12,78 +12,62 @@ C {ipin.sym} -300 160 0 0 {name=p4 lab=refp}
 C {ipin.sym} -300 200 0 0 {name=p5 lab=outer}
 C {opin.sym} -300 240 0 0 {name=p6 lab=lo}
 C {opin.sym} -300 280 0 0 {name=p7 lab=hi}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RA1 w=2e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {upper arm, 2u wide, 0.3 mV threshold sigma from the divider} -20 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RA1 w=8e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {upper arm, 8u wide, a quarter of the impedance, so the taps follow the rail without caps} -20 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=rail}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=da}
-C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=RA2 w=2e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {upper arm, 90 kohm in all keeps the rail load at 10 uA} 400 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=RA2 w=8e-6 l=56.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {upper arm, 2.3u longer than RA1 centres the thresholds; 23 kohm in all, 39 uA from the rail} 400 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l3 lab=da}
 C {lab_pin.sym} 420 30 0 0 {name=l4 lab=tlo}
-C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=RB1 w=2e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=RB1 w=8e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {outer to inner low tap, 0.75% of the divider for 8 mV} 820 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 -30 0 0 {name=l5 lab=tlo}
 C {lab_pin.sym} 840 30 0 0 {name=l6 lab=tlo_inner}
-C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=RC1 w=2e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=RC1 w=8e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {lower arm unit, same geometry as the upper arm} 1240 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1260 -30 0 0 {name=l7 lab=thi}
 C {lab_pin.sym} 1260 30 0 0 {name=l8 lab=dc1}
-C {sg13g2_pr/rppd.sym} 1680 0 0 0 {name=RC2 w=2e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 0 0 0 {name=RC2 w=8e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {lower arm unit, same geometry as the upper arm} 1660 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1680 -30 0 0 {name=l9 lab=dc1}
 C {lab_pin.sym} 1680 30 0 0 {name=l10 lab=dc2}
-C {sg13g2_pr/rppd.sym} 2100 0 0 0 {name=RC3 w=2e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 0 0 0 {name=RC3 w=8e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {lower arm unit, same geometry as the upper arm} 2080 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2100 -30 0 0 {name=l11 lab=dc2}
 C {lab_pin.sym} 2100 30 0 0 {name=l12 lab=dc3}
-C {sg13g2_pr/rppd.sym} 2520 0 0 0 {name=RC4 w=2e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2520 0 0 0 {name=RC4 w=8e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {lower arm unit, same geometry as the upper arm} 2500 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2520 -30 0 0 {name=l13 lab=dc3}
 C {lab_pin.sym} 2520 30 0 0 {name=l14 lab=dc4}
-C {sg13g2_pr/rppd.sym} 2940 0 0 0 {name=RC5 w=2e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2940 0 0 0 {name=RC5 w=8e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {lower arm unit, same geometry as the upper arm} 2920 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2940 -30 0 0 {name=l15 lab=dc4}
 C {lab_pin.sym} 2940 30 0 0 {name=l16 lab=dc5}
-C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=RC6 w=2e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=RC6 w=8e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {lower arm unit, same geometry as the upper arm} -20 265 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 190 0 0 {name=l17 lab=dc5}
 C {lab_pin.sym} 0 250 0 0 {name=l18 lab=dc6}
-C {sg13g2_pr/rppd.sym} 420 220 0 0 {name=RC7 w=2e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 220 0 0 {name=RC7 w=8e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {lower arm unit, same geometry as the upper arm} 400 265 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 190 0 0 {name=l19 lab=dc6}
 C {lab_pin.sym} 420 250 0 0 {name=l20 lab=dc7}
-C {sg13g2_pr/rppd.sym} 840 220 0 0 {name=RC8 w=2e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 220 0 0 {name=RC8 w=8e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {lower arm unit, same geometry as the upper arm} 820 265 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 190 0 0 {name=l21 lab=dc7}
 C {lab_pin.sym} 840 250 0 0 {name=l22 lab=dc8}
-C {sg13g2_pr/rppd.sym} 1260 220 0 0 {name=RC9 w=2e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 220 0 0 {name=RC9 w=8e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {lower arm unit, same geometry as the upper arm} 1240 265 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1260 190 0 0 {name=l23 lab=dc8}
 C {lab_pin.sym} 1260 250 0 0 {name=l24 lab=dc9}
-C {sg13g2_pr/rppd.sym} 1680 220 0 0 {name=RC10 w=2e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 220 0 0 {name=RC10 w=8e-6 l=54.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {lower arm unit, same geometry as the upper arm} 1660 265 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1680 190 0 0 {name=l25 lab=dc9}
 C {lab_pin.sym} 1680 250 0 0 {name=l26 lab=dc10}
-C {sg13g2_pr/rppd.sym} 2100 220 0 0 {name=RC11 w=2e-6 l=22.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 220 0 0 {name=RC11 w=8e-6 l=22.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {trims the lower arm to 0.75/0.921 of the divider} 2080 265 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2100 190 0 0 {name=l27 lab=dc10}
 C {lab_pin.sym} 2100 250 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2520 220 0 0 {name=CLO1 model=cap_cmim w=51.9e-6 l=51.9e-6 m=1 spiceprefix=X}
-T {4.06 pF from the rail, flattens the low gate with CLO2 and the preamp gate} 2500 265 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2520 190 0 0 {name=l29 lab=rail}
-C {lab_pin.sym} 2520 250 0 0 {name=l30 lab=glo}
-C {sg13g2_pr/cap_cmim.sym} 2940 220 0 0 {name=CLO2 model=cap_cmim w=14.9e-6 l=14.9e-6 m=1 spiceprefix=X}
-T {0.34 pF, with the preamp gate matches the mean of the two low taps, 0.45% off either} 2920 265 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2940 190 0 0 {name=l31 lab=glo}
-C {lab_pin.sym} 2940 250 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=CHI1 model=cap_cmim w=47e-6 l=47e-6 m=1 spiceprefix=X}
-T {3.33 pF from the rail, flattens the high gate with CHI2 and the preamp gate} -20 485 0 0 0.15 0.15 {}
-C {lab_pin.sym} 0 410 0 0 {name=l33 lab=rail}
-C {lab_pin.sym} 0 470 0 0 {name=l34 lab=ghi}
-C {sg13g2_pr/cap_cmim.sym} 420 440 0 0 {name=CHI2 model=cap_cmim w=14.2e-6 l=14.2e-6 m=1 spiceprefix=X}
-T {0.31 pF, with the preamp gate matches the mean of the two high taps, 0.44% off either} 400 485 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 410 0 0 {name=l35 lab=ghi}
-C {lab_pin.sym} 420 470 0 0 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 440 0 0 {name=MPlo1 l=2.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {160 um2 for 0.43 mV pair sigma, W/L=26 for gm/Id near 20} 820 485 0 0 0.15 0.15 {}
 C {lab_pin.sym} 860 410 0 0 {name=l37 lab=palo}
@@ -384,11 +368,11 @@ C {lab_pin.sym} 2120 1730 0 0 {name=l229 lab=clkb}
 C {lab_pin.sym} 2080 1760 0 1 {name=l230 lab=clk}
 C {lab_pin.sym} 2120 1790 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 2120 1760 0 0 {name=l232 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 1980 0 0 {name=RB2 w=2e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1980 0 0 {name=RB2 w=8e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {between the inner taps, 1.46% of the divider for 16 mV} -20 2025 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 1950 0 0 {name=l302 lab=tlo_inner}
 C {lab_pin.sym} 0 2010 0 0 {name=l303 lab=thi_inner}
-C {sg13g2_pr/rppd.sym} 420 1980 0 0 {name=RB3 w=2e-6 l=4.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 1980 0 0 {name=RB3 w=8e-6 l=4.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {inner to outer high tap, 0.71% of the divider for 8 mV} 400 2025 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 1950 0 0 {name=l306 lab=thi_inner}
 C {lab_pin.sym} 420 2010 0 0 {name=l307 lab=thi}
@@ -405,7 +389,7 @@ C {lab_pin.sym} 1240 1980 0 1 {name=l317 lab=outer}
 C {lab_pin.sym} 1280 2010 0 0 {name=l318 lab=tlo_inner}
 C {lab_pin.sym} 1280 1980 0 0 {name=l319 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1980 0 0 {name=MShi1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {outer high tap switch, a few kohm beside the 12 kohm tap} 1660 2025 0 0 0.15 0.15 {}
+T {outer high tap switch, no DC through it, a few kohm beside the 3 kohm tap} 1660 2025 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1700 1950 0 0 {name=l322 lab=ghi}
 C {lab_pin.sym} 1660 1980 0 1 {name=l323 lab=inner}
 C {lab_pin.sym} 1700 2010 0 0 {name=l324 lab=thi}

@@ -103,7 +103,8 @@ The dip stays below 15 mV at every corner, so the lower thresholds stay at 0.889
 
 ## Using it
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Yosys and `signoff`, the project's
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice with its XSPICE code models and its d_cosim
+library for Icarus Verilog (`ivlng`), Icarus Verilog, xschem, Yosys and `signoff`, the project's
 sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 Run the tone at the typical corner, which prints its figures:
@@ -197,15 +198,22 @@ small one-off scripts that placed each device, its labels and its sizing note, a
 not kept. The levels above them are
 SPICE with estimated wire loads (the kit's `cparasitic`). The slice control is synthesised with
 Yosys to the kit's standard cells, and `syn/json_to_spice.py` writes its gate netlist as a SPICE
-subcircuit, so that the benches simulate it on the kit's transistors and its current counts at
-the supply pin.
+subcircuit of the kit's cells (1,310 transistors). The whole-IP benches run that same gate
+netlist as an event model instead: Yosys flattens it with each cell's function from the kit's
+Liberty file, Icarus Verilog compiles it with `spice/slice_ctrl_event.sv`, which delays each
+output by 0.3 ns, and ngspice's d_cosim runs it between bridges at half the supply
+(`spice/slice_ctrl_event.spice.in`). The logic's own supply current is therefore not in these
+benches: after ready its inputs hold while the count holds, so it draws the same charge in every
+cycle and does not enter the attenuation, and the power row leaves out its draw, about
+0.10 mW at tt (96 uW after ready, from a scratch run of the gate netlist alone on the kit's
+transistors).
 
 ## Testbenches
 
 | Bench | Deck | What it does |
 |---|---|---|
 | tone | `benches/tone.sp` | whole IP, reset, wake-up, 128 cycles of a 98.4375 MHz tone at -1 dBFS after ready |
-| wakeup | `benches/wakeup.sp` | whole IP, wake-up with a DC input in the middle of code 12, a rail load that rises to 3 slices after ready and makes the count step, power-down with the load removed, and a second wake-up with the stepped count |
+| wakeup | `benches/wakeup.sp` | whole IP, wake-up with a DC input in the middle of code 12, a rail load that rises after ready until the count steps up and then holds, power-down with the load removed, and a second wake-up with the stepped count |
 | offset | `benches/offset.sp` | one comparator at tap 1 with a slow input staircase, run over 30 mismatch seeds |
 | window | `benches/window.sp` | the four window thresholds, each found by bisection on a static rail inside one run, over 30 mismatch seeds |
 | loop | `benches/loop.sp` | sa_core with bias and a DC load, loop broken at the OTA output at 0.1, 3 and 8 slices of bleed, and the rest point swept from 0 to 10 slices of bleed |

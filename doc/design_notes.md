@@ -23,6 +23,7 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | Phase margin 49.4 degrees at ff_hot at 3 slices | The larger input pair's gate loaded the divider's sense node | A 30 um by 30 um cap_cmim across the upper divider resistor (89 degrees or more) |
 | The loop bench overstated the rest point's mismatch (2.05 mV at tt) | The surplus came from a separate reference copy, 0.15 slice off the loop instance | The loop instance measures its own slice current and surplus |
 | Boost of 0.67 mA at ss_cold with the rail at 0.9 V | A 25 um by 0.5 um PMOS | Widened to 28 um (0.75 mA at ss_cold, 1.30 mA at ff_hot) |
+| Attenuation of 22.3 dB at ss_cold, with the count at 16 when ready rose | Sixteen slices of 42.8 uA barely covered the load there, so the bleed was nearly off; the supply charge followed the rail's mean over each cycle by 2.0 fC per mV, which explains 57% of its spread (0.9 fC per mV and 18% at tt) | Slices of 1.2 times the bias reference (96 um by 0.2 um, cascode 48 um), so that 16 slices leave about 4 slices of bleed at ss_cold, and a bleed of 480 um, so that the loop's figures in slices stay as they were |
 
 ## Ladder, comparator and window
 
@@ -40,6 +41,7 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | Two-decision transients read about 0.2 mV high | The kickback on the preamp gate reaches its steady state only after about 4 cycles | Four cycles per decision |
 | Window runs at ss_cold failed on decisions within microvolts of a threshold | The latch resolves slowly at such overdrive, and the output was at 0.83 V of 1.14 V at the capturing edge | Such a decision is given the rest of its cycle and must settle by then |
 | Gate compensation caps 1% short in ratio after the tap switch | They were sized from the gate capacitance in the notes | Re-sized against a rail-step simulation of each gate |
+| After the larger slices, the tone at ss_cold confirmed ready with the rail at 0.883 V and the count at 12, and the count stepped during the record (attenuation -4.3 dB) | After the wake-up's ramp from 0 to 0.96 V, the caps on the preamp gates left the gates reading the rail high by 18 mV at ss_cold (11.5 mV at tt, 4.3 mV at ff_hot), decaying over about 140 ns through the 90 kohm divider. The preamp's gate capacitance is not linear over such a ramp, so no fixed cap ratio matches the divider through it | A divider four times wider (8 um rppd, 23 kohm, 39 uA from the rail) without compensation caps, and RA2 2.3 um longer to centre the thresholds again; on the same ramp the gates are within 0.02 mV of their taps 55 ns after it ends, at every corner |
 
 ## Whole converter
 
@@ -78,14 +80,15 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | The tone at ff_hot stopped one cycle after ready with no record | The bench timer that holds itself on once ready has risen had a second operating point near 1 MV, which the solver found at ff_hot | `.ic v(since)=0` starts the timer at zero |
 | The first wake-up bench stopped on `v(tail): no such node` | A `stop when` condition reads only saved vectors, and the timer nodes were not saved | The timers are in the `.save` lists |
 | The rail moved 45 mV (tt) and 57 mV (ss_cold) through the wake-up bench's six-slice load | With the count at 12 to 14 at ready, 16 slices could not cover the converter and six more slices | The load ramps to three slices, more than the bleed's surplus at ready and within reach of the count |
+| With the larger slices the wake-up bench's load did not step the count at ff_hot: the rail sat at 0.887 V, at the lower outer threshold | The bench's copy of a slice kept the old size, so its three-slice load was 2.5 slices | The copy follows the slice, and the load ramps over 70 ns, slower than one +2 step per lockout after ready |
+| The tone took more than 66 CPU minutes at tt, against a budget of 40 | Device evaluation takes 91% of the time (70 of 77 s in a 40 ns run with `rusage all`), on 2,499 PSP transistors of which the slice control's kit cells are 1,310, and the record at reltol 1e-4 takes 46 time points a nanosecond | The whole-IP benches run the slice control's synthesised gate netlist as an event model in Icarus Verilog through ngspice's d_cosim, and the tone's record runs at reltol 2e-4, which gave 28.54 dB and 4.37 fC of supply spread at tt against 28.45 dB and 4.39 fC at 1e-4 (both with the slice control as kit cells). trtol 30 at 1e-4 was tried and not kept: it moved the per-cycle supply charges by 1.7 fC RMS and the attenuation by 0.7 dB |
 
 ## Crossed corners
 
 `make crossed` runs the short benches once, without mismatch, at the four crossings that the
 specification's ranges allow, and the whole-IP wake-up at one of them. The corners are defined in
 `signoff/crossed/rind_flash_crossed.toml`, which CI does not run. Each figure below comes from the
-schematic, in the run `make crossed-short` on the working tree of the commit that adds this
-section.
+schematic.
 
 | Crossing | Process, supply, temperature, passives |
 |---|---|
@@ -96,11 +99,16 @@ section.
 
 | Figure (limit) | ss_hv_cold | ff_lv_hot | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|
-| phase margin, lowest over 0.1, 3 and 8 slices of bleed (45, and 50 on the schematic) | 96.0 deg | 91.7 deg | 109.3 deg, no crossover at 8 slices | 81.6 deg |
-| bias start-up (100 ns) | 52.9 ns | 26.6 ns | 63.9 ns | 24.1 ns |
+| phase margin, lowest over 0.1, 3 and 8 slices of bleed (45, and 50 on the schematic) | 89.2 deg | 84.9 deg | 103.5 deg, no crossover at 8 slices | 73.8 deg |
+| bias start-up (100 ns) | 59.3 ns | 29.7 ns | 70.3 ns | 26.9 ns |
 | comparator 1 systematic offset (8 mV sigma) | 0.92 mV | 0.25 mV | 0.92 mV | 0.25 mV |
-| window thresholds from nominal, lo, hi, inner lo, inner hi (3 mV) | -0.20, -0.20, -0.23, -0.30 mV | -0.10, 0.04, -0.06, -0.10 mV | -0.28, -0.02, -0.21, -0.21 mV | -0.10, -0.16, -0.17, -0.24 mV |
+| window thresholds from nominal, lo, hi, inner lo, inner hi (3 mV) | -1.04, -0.85, -1.04, -0.98 mV | -0.83, -0.76, -0.80, -0.90 mV | 0.38, 0.82, 0.46, 0.61 mV | -0.49, -0.14, -0.48, -0.24 mV |
 | bleed at the inner thresholds, lower (1 or more) and upper (7 or less), and span (2 or more) | 1.85, 6.15, 4.30 slices | 2.41, 5.29, 2.88 slices | 2.11, 5.73, 3.62 slices | 2.21, 5.55, 3.34 slices |
+
+These figures come from `make crossed-short` on the working tree of the commit that enlarges the
+slices and rebuilds the window's divider. The first run of the section, before those changes,
+gave phase margins of 96.0, 91.7, 109.3 and 81.6 degrees, bias start-up of 52.9, 26.6, 63.9 and
+24.1 ns and thresholds within 0.30 mV of nominal; nothing failed in either run.
 
 At ss_cold_bcs the loop gain with 8 slices of bleed stays below 0 dB at every frequency (its peak
 is -0.45 dB), because the OTA's gain is set by its rsil load resistor, which is lowest at bcs. The
