@@ -201,7 +201,8 @@ first reading.
        reltol 1e-3, which gave the same figures as a run at 5e-4; the tone runs its wake-up at 1e-3
        and its record at 2e-4 with KLU, which gave the attenuation at tt within 0.1 dB of a run at
        1e-4. A window seed takes four bisections in one run (about 20 s). The slice control acts
-       in the whole-IP benches as an event model of its gate netlist (row 24).
+       in the whole-IP benches as an event model of its gate netlist (row 24). The tone still
+       takes 71 to 75 minutes beside other runs, so the budget stays open in signoff/pending.
      - CPU times in the README; CI's log of cores and wall time
    * - 19
      - A held count that no longer fits (a held 16 at ff_hot once the load has gone) rests the rail
@@ -247,9 +248,12 @@ first reading.
      - The whole-IP benches run the synthesised gate netlist, with each cell's function from the
        kit's Liberty file, as an event model in Icarus Verilog through ngspice's d_cosim, with its
        outputs driven rail to rail after 0.3 ns. Its supply current is not simulated: after ready
-       the logic's inputs hold and its clocking repeats every cycle, so its charge is the same in
-       every cycle and does not enter the attenuation, and the power row at tt leaves out the
-       logic's own draw.
+       its inputs hold while the count holds, which the tone_count_steps row checks, and its
+       clocking repeats every cycle, so its charge is the same in every cycle and does not enter
+       the attenuation; the power row at tt leaves out its own draw (96 uW on the kit's
+       transistors). The event model takes 43% less time a Newton iteration, but the tone's record
+       then takes twice the time points, so the tone still takes 71 to 75 minutes and the CPU
+       budget stays open in signoff/pending.
      - tone and wakeup rows; CPU times in the README
 
 The first cut's rail_rest row asked the rest point to lie inside the outer window with 5 mV of

@@ -36,55 +36,56 @@ to a data converter.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function: largest code error | 1 LSB | 1 LSB (aperture 0.82 ns) | 1 LSB (aperture 0.90 ns) | 1 LSB (aperture 0.74 ns) |
-| sndr | 21 dB or more | 24.7 dB | 23.9 dB | 24.7 dB |
-| attenuation | 26 dB or more | 28.5 dB | 22.3 dB, missed | 31.6 dB |
-| rail: largest distance from 0.90 V in the record | 30 mV | 8.8 mV (dip 4.8 mV, rest -2.8 mV) | 12.8 mV (dip 3.2 mV, rest -6.7 mV) | 11.2 mV (dip 6.8 mV, rest +4.5 mV) |
-| count steps in the record | 0 | 0 (count 14) | 0 (count 16) | 0 (count 13) |
-| power | 3.0 mW | 1.73 mW | | |
-| correlation (stretch) | 0.1 | 0.056 (shuffled 95th percentile 0.172) | 0.016 (shuffled 95th percentile 0.175) | 0.030 (shuffled 95th percentile 0.167) |
-| wakeup, larger of two wake-ups | 80 cycles | 42 cycles | 51 cycles | 40 cycles |
+| function: largest code error | 1 LSB | 1 LSB (aperture 0.82 ns) | 1 LSB (aperture 0.82 ns) | 1 LSB (aperture 0.66 ns) |
+| sndr | 21 dB or more | 24.7 dB | 24.3 dB | 24.7 dB |
+| attenuation | 26 dB or more (stretch 32 dB) | 38.5 dB | 34.0 dB | 41.5 dB |
+| rail: largest distance from 0.90 V in the record | 30 mV | 11.3 mV (dip 5.2 mV, rest +5.1 mV) | 8.8 mV (dip 3.5 mV, rest +1.8 mV) | 12.5 mV (dip 7.1 mV, rest +6.6 mV) |
+| count steps in the record | 0 | 0 (count 14) | 0 (count 16) | 0 (count 12) |
+| power | 3.0 mW | 1.82 mW, without the logic's own 0.10 mW | | |
+| correlation (stretch) | 0.1 | 0.034 (shuffled 95th percentile 0.172) | 0.030 (shuffled 95th percentile 0.173) | 0.089 (shuffled 95th percentile 0.177) |
+| wakeup, larger of two wake-ups | 80 cycles | 46 cycles | 56 cycles | 47 cycles |
 | settled code of both wake-ups against the ideal code | 0 LSB | 0 | 0 | 0 |
-| count stepped by the load, and reloaded at SETTLE | 1 or more, 0 error | 12 to 16, 16 | 14 to 16, 16 | 12 to 14, 14 |
-| rail through the load after ready | 30 mV | 26.7 mV | 28.0 mV | 23.4 mV |
+| count stepped by the load, and reloaded at SETTLE | 1 or more, 0 error | 14 to 16, 16 | 16 at ready, no step: missed | 12 to 14, 14 |
+| rail through the load after ready | 30 mV | 22.7 mV | 34.7 mV, missed | 24.6 mV |
 | offset_sigma, 30 seeds | 8 mV | 5.27 mV | 5.03 mV | 6.75 mV |
-| phase_margin, lowest of 0.1, 3 and 8 slices of bleed | 45 degrees (50 on the schematic) | 93.8 | 98.2 | 89.0 |
+| phase_margin, lowest of 0.1, 3 and 8 slices of bleed | 45 degrees (50 on the schematic) | 86.8 | 91.6 | 81.7 |
 | OTA offset at the rail (rest point at 4 slices), sigma of 30 seeds | 2 mV | 1.51 mV | 1.47 mV | 1.66 mV |
 | bleed at the lower and upper inner thresholds, and span, worst of 10 seeds | 1 or more, 7 or less, 2 or more slices | 1.77, 5.87, 3.26 | 1.45, 6.73, 4.00 | 2.07, 5.27, 2.60 |
-| capacitance from the rail to vdd-side nodes | 1 pF (plan) | 534 fF | 659 fF | 462 fF |
-| bias_startup | 100 ns | 39.7 ns | 73.4 ns | 21.6 ns |
-| window thresholds, sigma of 30 seeds: outer lo, outer hi, inner lo, inner hi | 1 mV | 0.66, 0.84, 0.66, 0.81 mV | 0.63, 0.80, 0.64, 0.77 mV | 0.72, 0.91, 0.72, 0.88 mV |
-| window thresholds, worst distance from nominal over 30 seeds | 3 mV | 1.70 mV | 1.70 mV | 1.83 mV |
+| capacitance from the rail to vdd-side nodes | 1 pF (plan) | 656 fF | 835 fF | 561 fF |
+| bias_startup | 100 ns | 44.4 ns | 82.3 ns | 24.2 ns |
+| window thresholds, sigma of 30 seeds: outer lo, outer hi, inner lo, inner hi | 1 mV | 0.59, 0.78, 0.59, 0.79 mV | 0.56, 0.72, 0.55, 0.72 mV | 0.66, 0.90, 0.67, 0.93 mV |
+| window thresholds, worst distance from nominal over 30 seeds | 3 mV | 1.66 mV | 1.73 mV | 2.40 mV |
 
-Every figure above comes from the schematic, in a run of `.ci/run` in a clean clone of commit
-f9bca70 on this machine of eight cores, which took 99 minutes, with the slice control simulated as
-kit cells in the whole-IP benches, while other simulations shared the cores for its first 35
-minutes. At ss_cold the tone's count stands at 16 when ready rises, so the rail rests 6.7 mV low
-with little bleed current in hand, and the supply charge varies by 9.0 fC RMS a cycle against the
-converter's 117 fC, which misses the attenuation row. No figure comes from an extracted layout,
-because the core is not drawn yet, and none from the real-number model, which does not exist yet.
-The rows that are not met, and the parts that are not built, are listed in `signoff/pending`, which
-CI prints.
+Every figure above comes from the schematic. The tone and wake-up figures come from `signoff sim`
+runs of the circuits and benches of commit 252185c, side by side with other runs on this machine
+of eight cores, with the slice control as an event model of its gate netlist (see Blocks). The
+loop, window and start-up figures come from `signoff sim` runs of the same circuits with their
+mismatch seeds. The comparator's offset comes from the clean-clone CI run of commit f9bca70; the
+comparator has not changed since. At ss_cold the count reaches its maximum of 16 before ready, so
+the wake-up bench's load cannot raise it there, and the two rows of its load step are missed at
+that corner. No figure comes from an extracted layout, because the core is not drawn yet, and none
+from the real-number model, which does not exist yet. The rows that are not met, and the parts
+that are not built, are listed in `signoff/pending`, which CI prints.
 
 ## Wake-up budget
 
 The wake-up bench at each corner, first wake-up after reset and second wake-up with the count that
-its load stepped, in cycles (schematic, CI's run of the configuration `signoff/rind_flash.toml`
-named under Results):
+its load stepped, in cycles (schematic, the `signoff sim` runs named under Results):
 
 | Phase | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| synchroniser and BIAS, to the start of CHARGE | 13, 14 | 13, 13 | 13, 14 |
-| CHARGE with 16 slices and the boost | 11, 9 | 16, 10 | 8, 7 |
-| SETTLE and TRACK to ready | 12, 17 | 20, 13 | 12, 17 |
-| count steps before ready | 0, 1 | 1, 0 | 0, 1 |
-| count reloaded, count at ready | 12 to 12, 16 to 15 | 12 to 14, 16 to 16 | 12 to 12, 14 to 13 |
-| wake-up figure (enable to the first valid code) | 39, 42 | 51, 38 | 36, 40 |
+| synchroniser and BIAS, to the start of CHARGE | 13, 13 | 13, 13 | 13, 13 |
+| CHARGE with 16 slices and the boost | 13, 11 | 19, 14 | 10, 9 |
+| SETTLE and TRACK to ready | 18, 17 | 22, 17 | 12, 23 |
+| count steps before ready | 1, 1 | 2, 1 | 0, 2 |
+| count reloaded, count at ready | 12 to 14, 16 to 15 | 12 to 16, 16 to 15 | 12 to 12, 14 to 12 |
+| wake-up figure (enable to the first valid code) | 46, 43 | 56, 46 | 37, 47 |
 
-The CHARGE overshoot reaches 0.96 V at tt and 1.01 V at ff_hot before the bleed drains it in
-SETTLE. The window's taps follow the rail through a compensated divider, and after the overshoot
-they read the rail a few millivolts high for about 150 ns, so at tt and ss_cold ready can be
-confirmed with the rail near 0.893 V rather than in the middle of the inner window.
+The window's divider has no compensation caps: in a run of the window alone through the wake-up's
+ramp to 0.96 V and back to 0.885 V, its gates were within 0.02 mV of their taps 55 ns after the
+ramp at every corner, so CHARGE ends and ready is confirmed on the rail itself. With the first
+divider the gates read the rail 13 mV high at that point at ss_cold (18 mV 5 ns after the ramp),
+and ready was once confirmed with the rail at 0.883 V (see `doc/design_notes.md`).
 
 ## Rail budget
 
@@ -93,10 +94,10 @@ held through the record, and the rail's mean at the window's sampling instants.
 
 | Term | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dip below the sampled rail | 4.8 mV | 3.2 mV | 6.8 mV |
-| rest of the sampled rail from 0.90 V | -2.8 mV | -6.7 mV | +4.5 mV |
-| largest distance from 0.90 V in the record | 8.8 mV | 12.8 mV | 11.2 mV |
-| lowest rail with the rail resting at the lower outer threshold: 0.889 V less 3 sigma of the window (2.2 mV) and the dip | 0.882 V | 0.884 V | 0.880 V |
+| dip below the sampled rail | 5.2 mV | 3.5 mV | 7.1 mV |
+| rest of the sampled rail from 0.90 V | +5.1 mV | +1.8 mV | +6.6 mV |
+| largest distance from 0.90 V in the record | 11.3 mV | 8.8 mV | 12.5 mV |
+| lowest rail with the rail resting at the lower outer threshold: 0.889 V less 3 sigma of the window (1.8, 1.7 and 2.0 mV) and the dip | 0.882 V | 0.884 V | 0.880 V |
 
 The dip stays below 15 mV at every corner, so the lower thresholds stay at 0.889 V (outer) and
 0.897 V (inner), and the budget closes within 20 mV of 0.90 V.
@@ -226,27 +227,31 @@ through the rail strap `rstrap`, and the supply charge is the current into the v
 largest code error compares each code with an ideal quantizer of the input at its clock edge plus
 an aperture delay, which is fitted between 0 and 1 ns and printed.
 
-The tone bench runs the wake-up at reltol 1e-3 and switches to 1e-4 with KLU when ready rises,
-and it ends 131 cycles after ready. The wake-up bench runs at reltol 1e-3 throughout and ends 12
-cycles after the second ready. Its figures at tt were the same at reltol 5e-4 (42 cycles, the same
-counts and codes, and 45.12 against 45.10 mV through a six-slice load, in runs made with the first
-version of its load). Both benches time their load, power-down and end from ready with bench
-integrators, so that no corner simulates idle cycles. The CPU time of each bench, on one ngspice
-thread on this machine of eight cores:
+The tone bench runs the wake-up at reltol 1e-3 and switches to 2e-4 with KLU when ready rises,
+and it ends 131 cycles after ready. At tt, with the slice control as kit cells, the record at
+2e-4 gave 28.54 dB of attenuation and 4.37 fC of supply spread, against 28.45 dB and 4.39 fC at
+1e-4 (runs of the circuit before the slices and the window's divider changed). The wake-up bench
+runs at reltol 1e-3 throughout and ends 12 cycles after the second ready; its figures at tt were
+the same at reltol 5e-4 in runs of an earlier version of the circuit. Both benches time their load, power-down and
+end from ready with bench integrators, so that no corner simulates idle cycles. The time of each
+bench on one ngspice thread on this machine of eight cores (ngspice's analysis time for the
+whole-IP benches, of which about 90% was CPU time while the cores were shared):
 
-| Bench | CPU time |
+| Bench | Time |
 |---|---|
-| tone, whole IP | more than 66 min at tt alone (a run stopped there); 98, 96 and 97 min of wall time at tt, ss_cold and ff_hot in the clean-clone CI run |
-| wakeup, whole IP | 35 min at tt alone; 44 min at tt with reltol 5e-4; 41 min of wall time at each corner in the clean-clone CI run |
+| tone, whole IP | 74.5, 74.9 and 70.9 min at tt, ss_cold and ff_hot, three tones and four wake-ups side by side |
+| tone, whole IP, slice control as kit cells, record at 2e-4 | 73.5 min of CPU at tt, beside six other runs |
+| wakeup, whole IP | 37.6, 38.1 and 33.0 min at tt, ss_cold and ff_hot, in the same runs as the tones |
 | offset, one seed | 17 s |
 | window, one seed of four thresholds | about 20 s |
 | loop | 5 s |
 | startup, three cases | about 30 s |
 
-The tone misses the budget of 40 CPU minutes: it needs about 6 s of CPU per simulated nanosecond
-after ready, against about 2.3 s in the first cut, and the cause is not found yet. CI took 99
-minutes here, above its aim of 75. The wall times of the clean-clone run are CPU times only
-roughly, because more runs than cores shared the machine for part of it. Both are listed in `signoff/pending`.
+The tone misses the budget of 40 CPU minutes. Device evaluation takes 91% of its time, and the
+slice control's kit cells are 1,310 of its 2,499 transistors; as an event model the slice control
+takes 43% less time a Newton iteration, but the record then takes 74 time points a nanosecond
+instead of 35, and the run is no shorter. The budget is listed in `signoff/pending`, and CI prints
+its own wall time at its end.
 
 ## Open items
 

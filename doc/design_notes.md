@@ -52,7 +52,7 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | Attenuation of -4.9 dB at ff_hot | The supply charge drifts by 2.1 fC per cycle through the record, so the count moves during the tone | Inner thresholds before ready and outer ones after it, with the rest point's droop mapping the window to bleed current |
 | The rail fell 40 mV below 0.90 V when a 4-slice load stepped on after ready | The count can only step +2 once every 9 cycles, while the bleed had only 2 slices of surplus to give up | The bleed starts each record near 4 slices, and the bench's load rises at a rate that one +2 step per lockout can follow |
 | In the first whole-IP runs with the inner window, CHARGE ended with the rail at 0.79 V (tt) and the count stepped down with the rail at 0.889 V | The window's tap switches were PMOS alone. While the rail was discharged they were off, the preamp gates floated to about 0.12 V on leakage, and the compensation caps then carried that error up the ramp, where it decayed over about 150 ns | An NMOS beside each PMOS makes each tap switch a transmission gate, so the gates follow their taps from 0 V; after the CHARGE overshoot the gates still read the rail about 5 mV high, decaying over about 150 ns (a replay of the ff_hot rail on the window alone) |
-| Attenuation of 22.3 dB at ss_cold (28.5 dB at tt, against 35.1 dB in the first cut) | The tone's count stands at 16 when ready rises at ss_cold, so the rail rests 6.7 mV low with little bleed current in hand, and the bleed loop's DC gain of 1 to 3, which makes the droop that the window reads, also lets the rail follow the converter's charge more than the first cut's loop did | Open, listed in signoff/pending |
+| Attenuation of 22.3 dB at ss_cold (28.5 dB at tt, against 35.1 dB in the first cut) | The tone's count stands at 16 when ready rises at ss_cold, so the rail rests 6.7 mV low with little bleed current in hand, and the bleed loop's DC gain of 1 to 3, which makes the droop that the window reads, also lets the rail follow the converter's charge more than the first cut's loop did | Slices of 1.2 times the reference, and then the window's divider without compensation caps (both below): the tone with the larger slices alone gave -4.3 dB at ss_cold, because the window's gates read the rail high after CHARGE; with both, 38.5, 34.0 and 41.5 dB at tt, ss_cold and ff_hot, with the count held through every record |
 
 ## Slice control
 
@@ -81,6 +81,7 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | The first wake-up bench stopped on `v(tail): no such node` | A `stop when` condition reads only saved vectors, and the timer nodes were not saved | The timers are in the `.save` lists |
 | The rail moved 45 mV (tt) and 57 mV (ss_cold) through the wake-up bench's six-slice load | With the count at 12 to 14 at ready, 16 slices could not cover the converter and six more slices | The load ramps to three slices, more than the bleed's surplus at ready and within reach of the count |
 | With the larger slices the wake-up bench's load did not step the count at ff_hot: the rail sat at 0.887 V, at the lower outer threshold | The bench's copy of a slice kept the old size, so its three-slice load was 2.5 slices | The copy follows the slice, and the load ramps over 70 ns, slower than one +2 step per lockout after ready |
+| With the window's new divider the wake-up bench's load could not step the count at ss_cold, and the rail moved 34.7 mV | The count reaches its maximum of 16 before ready there: the divider's 39 uA joins the load, which is about 12.6 slices of 51.4 uA, and a count of 14 leaves less bleed than the lower inner threshold asks | Open, listed in signoff/pending. By the same figures, slices of about 1.3 times the reference would leave a count of 14 at ready (an estimate, not run) |
 | The tone took more than 66 CPU minutes at tt, against a budget of 40 | Device evaluation takes 91% of the time (70 of 77 s in a 40 ns run with `rusage all`), on 2,499 PSP transistors of which the slice control's kit cells are 1,310, and the record at reltol 1e-4 takes 46 time points a nanosecond | The whole-IP benches run the slice control's synthesised gate netlist as an event model in Icarus Verilog through ngspice's d_cosim, and the tone's record runs at reltol 2e-4, which gave 28.54 dB and 4.37 fC of supply spread at tt against 28.45 dB and 4.39 fC at 1e-4 (both with the slice control as kit cells). trtol 30 at 1e-4 was tried and not kept: it moved the per-cycle supply charges by 1.7 fC RMS and the attenuation by 0.7 dB |
 
 ## Crossed corners
@@ -116,9 +117,12 @@ first loop bench stopped on the missing crossover and printed no margin there. A
 crossover cannot ring, so the bench now reports such a case with its peak gain and takes the
 margin over the cases that cross, and fails a run in which no case crosses.
 
-The whole-IP wake-up at ff_lv_hot (`make crossed-wakeup`, made with the first version of the
+The first whole-IP wake-up at ff_lv_hot (`make crossed-wakeup`, made with the first version of the
 bench's load, six slices) gave 46 cycles (38 and 46 for the two wake-ups), the ideal code in both,
 a count stepped from 12 to 16 and reloaded at 16. The rail moved 40.1 mV from 0.90 V under that
 load, which the count could not cover at 16 slices; the same load gave 45 mV at tt and 57 mV at
 ss_cold, so the bench's load was reduced to three slices (26.7, 28.0 and 23.4 mV at tt, ss_cold
-and ff_hot). The crossed wake-up was not rerun with the three-slice load.
+and ff_hot). With the larger slices, the new window divider and the load that rises until the
+count steps, the crossed wake-up at ff_lv_hot gave 44 cycles (44 and 42), the ideal code in both,
+a count stepped from 11 to 13 and reloaded at 13, and 24.4 mV on the rail under the load (`signoff
+sim` of the crossed configuration on the working tree of commit 252185c).
