@@ -60,8 +60,10 @@ Every figure above comes from the schematic. The tone and wake-up figures come f
 runs of the circuits and benches of commit 252185c, side by side with other runs on this machine
 of eight cores, with the slice control as an event model of its gate netlist (see Blocks). The
 loop, window and start-up figures come from `signoff sim` runs of the same circuits with their
-mismatch seeds. The comparator's offset comes from the clean-clone CI run of commit f9bca70; the
-comparator has not changed since. At ss_cold the count reaches its maximum of 16 before ready, so
+mismatch seeds. A run of `.ci/run` in a clean clone of commit 252185c, with an empty HOME, gave
+the same tone and wake-up figures and ended SIGNOFF OPEN, with only listed items open. The
+comparator's offsets come from the clean-clone CI run of commit f9bca70; the comparator has not
+changed since, and the run of 252185c gave the same worst case, 6.75 mV at ff_hot. At ss_cold the count reaches its maximum of 16 before ready, so
 the wake-up bench's load cannot raise it there, and the two rows of its load step are missed at
 that corner. No figure comes from an extracted layout, because the core is not drawn yet, and none
 from the real-number model, which does not exist yet. The rows that are not met, and the parts
@@ -239,9 +241,9 @@ whole-IP benches, of which about 90% was CPU time while the cores were shared):
 
 | Bench | Time |
 |---|---|
-| tone, whole IP | 74.5, 74.9 and 70.9 min at tt, ss_cold and ff_hot, three tones and four wake-ups side by side |
+| tone, whole IP | 64.9, 68.8 and 68.9 min at tt, ss_cold and ff_hot in the clean-clone CI run of commit 252185c; 74.5, 74.9 and 70.9 min in the runs named under Results |
 | tone, whole IP, slice control as kit cells, record at 2e-4 | 73.5 min of CPU at tt, beside six other runs |
-| wakeup, whole IP | 37.6, 38.1 and 33.0 min at tt, ss_cold and ff_hot, in the same runs as the tones |
+| wakeup, whole IP | 35.5, 35.9 and 30.8 min at tt, ss_cold and ff_hot in the same CI run; 37.6, 38.1 and 33.0 min in the runs named under Results |
 | offset, one seed | 17 s |
 | window, one seed of four thresholds | about 20 s |
 | loop | 5 s |
@@ -250,8 +252,8 @@ whole-IP benches, of which about 90% was CPU time while the cores were shared):
 The tone misses the budget of 40 CPU minutes. Device evaluation takes 91% of its time, and the
 slice control's kit cells are 1,310 of its 2,499 transistors; as an event model the slice control
 takes 43% less time a Newton iteration, but the record then takes 74 time points a nanosecond
-instead of 35, and the run is no shorter. The budget is listed in `signoff/pending`, and CI prints
-its own wall time at its end.
+instead of 35, and the run is no shorter. The budget is listed in `signoff/pending`. CI prints
+its own wall time at its end: 69 minutes 26 seconds on eight cores for commit 252185c.
 
 ## Open items
 
