@@ -71,7 +71,9 @@ cready ready 0 10f
 * 2e-4: at tt it gave 28.54 dB of attenuation and 4.37 fC of supply spread against 28.45 dB and
 * 4.39 fC at 1e-4, where 1e-3 moves the per-cycle charges by 7 to 14 fC. KLU is about a seventh
 * faster than the default solver.
-.option klu reltol=1e-3
+* Keep trtol at its default of 7, with which these tolerances were chosen: the slice control's
+* XSPICE devices would make ngspice cut it to 1 and take twice the time points.
+.option klu reltol=1e-3 xtrtol=7
 
 .control
 set wr_singlescale
@@ -105,5 +107,8 @@ let s14 = v(xdut.s14)
 let s15 = v(xdut.s15)
 wrdata tone.dat clk ready vin isupply icore vsupply rail code0 code1 code2 code3 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 * report the simulator's time for the CPU budget
+* ngspice reports elapsed time only, so ps lists the CPU time of each ngspice run on the machine;
+* this run's line names its own deck.
 rusage time
+shell ps -o time -o args -C ngspice
 .endc

@@ -66,8 +66,8 @@ xdut vdd 0 inp inn refp refn clk en rst_n code0 code1 code2 code3 ready rind_fla
 * always takes more than the bleed can give up before the rail reaches the lower outer threshold,
 * and no more than one +2 step covers, whatever bleed current the wake-up left in hand. It stops
 * at 6 slices. The load is tied to the strap node inside the IP.
-xreplica_source replica_x xdut.vbp vdd vdd sg13_lv_pmos w=96u l=0.2u ng=24
-xreplica_cascode replica_d xdut.vbc replica_x vdd sg13_lv_pmos w=48u l=0.2u ng=12
+xreplica_source replica_x xdut.vbp vdd vdd sg13_lv_pmos w=104u l=0.2u ng=26
+xreplica_cascode replica_d xdut.vbc replica_x vdd sg13_lv_pmos w=52u l=0.2u ng=13
 vreplica_meter replica_d replica_rail 0
 vreplica_rail replica_rail 0 0.9
 bload_gate load 0 v={vdd * 0.5 * (tanh((v(since) - load_delay) / 0.02) - tanh((v(since) - off_at) / 0.02))}
@@ -109,7 +109,9 @@ cready ready 0 10f
 
 * tolerance
 * Its figures are cycles, codes, counts and millivolts, which reltol 1e-3 gives as 5e-4 does.
-.option reltol=1e-3
+* Keep trtol at its default of 7: the slice control's XSPICE devices would make ngspice cut it to 1
+* and take twice the time points.
+.option klu reltol=1e-3 xtrtol=7
 
 .control
 set wr_singlescale
@@ -137,5 +139,8 @@ let s14 = v(xdut.s14)
 let s15 = v(xdut.s15)
 wrdata wakeup.dat clk en ready vin rail load conv_en code0 code1 code2 code3 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 * report the simulator's time for the CPU budget
+* ngspice reports elapsed time only, so ps lists the CPU time of each ngspice run on the machine;
+* this run's line names its own deck.
 rusage time
+shell ps -o time -o args -C ngspice
 .endc

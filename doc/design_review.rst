@@ -209,7 +209,8 @@ first reading.
        above the window, SETTLE waits its 32 cycles, and TRACK steps down once every 9 cycles: 77 to
        95 cycles.
      - high
-     - SETTLE is a fixed 8 cycles and the lockout before ready is 4 cycles.
+     - SETTLE is a fixed 8 cycles and the lockout before ready is 6 cycles (4 at first, which let
+       the count step twice at ss_cold before the rail reached the inner window).
      - second wake-up of the wakeup bench, which follows a load that raised the count and ended at
        power-down
    * - 20
@@ -241,7 +242,7 @@ first reading.
        the rail within about 2 ns; the thresholds are centred again by the upper arm.
      - tone_count_steps and attenuation rows at ss_cold; window rows for the thresholds
    * - 24
-     - The slice control as 1,310 kit-cell transistors is half of the whole-IP benches' devices, and
+     - The slice control as 1,320 kit-cell transistors is half of the whole-IP benches' devices, and
        device evaluation is 91% of their CPU time, so the tone cannot meet its 40 CPU minutes on
        transistors at the reltol that its charges need.
      - high
@@ -251,9 +252,9 @@ first reading.
        its inputs hold while the count holds, which the tone_count_steps row checks, and its
        clocking repeats every cycle, so its charge is the same in every cycle and does not enter
        the attenuation; the power row at tt leaves out its own draw (96 uW on the kit's
-       transistors). The event model takes 43% less time a Newton iteration, but the tone's record
-       then takes twice the time points, so the tone still takes 71 to 75 minutes and the CPU
-       budget stays open in signoff/pending.
+       transistors). The event model takes 43% less time a Newton iteration. Its XSPICE devices
+       make ngspice cut trtol from 7 to 1, which doubled the time points until the benches set
+       xtrtol=7, the default with which their tolerances were chosen.
      - tone and wakeup rows; CPU times in the README
 
 The first cut's rail_rest row asked the rest point to lie inside the outer window with 5 mV of

@@ -33,7 +33,7 @@ module slice_ctrl (
   // Decode states
   // OFF has en_sync low, BIAS en_sync alone, CHARGE on and boost, SETTLE and
   // TRACK on and converting. While converting, timer[3] marks a lockout: SETTLE
-  // and each lockout after ready count 8 to 15, a lockout before ready 12 to 15,
+  // and each lockout after ready count 8 to 15, a lockout before ready 10 to 15,
   // and the wrap to 0 ends it.
   assign in_window = !lo && !hi;
   assign bias      = !on;
@@ -82,8 +82,11 @@ module slice_ctrl (
       // Count BIAS, lockouts and in-window samples until ready
       // The timer holds once ready is up and no lockout runs, so that the
       // logic's supply charge does not follow a free-running count.
+      // Lock out 6 cycles after a step before ready: after a +2 step from below
+      // the window, the rail takes about 5 cycles to enter the inner window at
+      // ss_cold, where the count rests least deep inside it.
       if (step)
-        timer <= {1'b1, !confirmed, 2'b00};
+        timer <= {1'b1, 1'b0, !confirmed, 1'b0};
       else if (bias || lock || (converting && !confirmed && in_window))
         timer <= timer + 4'd1;
 

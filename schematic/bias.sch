@@ -16,19 +16,19 @@ C {lab_pin.sym} 20 30 0 0 {name=l0 lab=xa}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=vbp}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l3 lab=vdd}
-T {reference source, 64 uA, 5/6 of a slice} 40 40 0 0 0.2 0.2 {}
+T {reference source, 64 uA, a slice over 1.3} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MREFAC l=0.2u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 30 0 0 {name=l4 lab=na}
 C {lab_pin.sym} 400 0 0 0 {name=l5 lab=vbc}
 C {lab_pin.sym} 440 -30 0 0 {name=l6 lab=xa}
 C {lab_pin.sym} 440 0 0 0 {name=l7 lab=vdd}
-T {reference cascode, 5/6 of a slice} 460 40 0 0 0.2 0.2 {}
+T {reference cascode, a slice over 1.3} 460 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=MREFB l=0.2u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 30 0 0 {name=l8 lab=xb}
 C {lab_pin.sym} 820 0 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} 860 -30 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 860 0 0 0 {name=l11 lab=vdd}
-T {reference source, 64 uA, 5/6 of a slice} 880 40 0 0 0.2 0.2 {}
+T {reference source, 64 uA, a slice over 1.3} 880 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MREFBC l=0.2u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 30 0 0 {name=l12 lab=vbp}
 C {lab_pin.sym} 1240 0 0 0 {name=l13 lab=vbc}
@@ -69,13 +69,13 @@ C {lab_pin.sym} 860 670 0 0 {name=l34 lab=xn}
 C {lab_pin.sym} 820 640 0 0 {name=l35 lab=vbp}
 C {lab_pin.sym} 860 610 0 0 {name=l36 lab=vdd}
 C {lab_pin.sym} 860 640 0 0 {name=l37 lab=vdd}
-T {quarter slice source, 16 uA} 880 680 0 0 0.2 0.2 {}
+T {source of a quarter of the reference, 16 uA} 880 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 640 0 0 {name=MVBNC l=0.2u w=10u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 670 0 0 {name=l38 lab=vbn}
 C {lab_pin.sym} 1240 640 0 0 {name=l39 lab=vbc}
 C {lab_pin.sym} 1280 610 0 0 {name=l40 lab=xn}
 C {lab_pin.sym} 1280 640 0 0 {name=l41 lab=vdd}
-T {quarter slice cascode} 1300 680 0 0 0.2 0.2 {}
+T {cascode of the quarter source} 1300 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 640 0 0 {name=MVBN l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 610 0 0 {name=l42 lab=vbn}
 C {lab_pin.sym} 1660 640 0 0 {name=l43 lab=vbn}

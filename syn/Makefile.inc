@@ -16,10 +16,10 @@ $(BUILD)/logic/stdcell_typ.lib:
 	ln -sf $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $@
 
 # Synthesise
-$(BUILD)/logic/slice_ctrl.json: rtl/slice_ctrl.sv syn/slice_ctrl.ys $(BUILD)/logic/stdcell_typ.lib
+# One Yosys run writes both netlists; as a grouped target, make sees both renewed.
+$(BUILD)/logic/slice_ctrl.json $(BUILD)/logic/slice_ctrl.v &: rtl/slice_ctrl.sv syn/slice_ctrl.ys \
+  $(BUILD)/logic/stdcell_typ.lib
 	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/slice_ctrl.log -s syn/slice_ctrl.ys
-
-$(BUILD)/logic/slice_ctrl.v: $(BUILD)/logic/slice_ctrl.json
 
 # Write the gate netlist as a subcircuit of kit cells
 $(BUILD)/netlist/slice_ctrl.spice: $(BUILD)/logic/slice_ctrl.json syn/json_to_spice.py

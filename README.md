@@ -157,8 +157,9 @@ and starts the bias (BIAS, 12 cycles). In CHARGE it turns on all 16 slices and a
 about 1 mA, with the converter clock stopped and the bleed held off, until the window no longer
 reads low. It then reloads the held count and starts the converter, and SETTLE waits a fixed 8
 cycles, in which no sample steps the count or counts towards ready. In TRACK the count steps by +2
-on a sample below the window and by -1 on one above it. Before ready each step is followed by 4
-cycles of lockout, and ready rises after 4 consecutive samples inside the window. After ready
+on a sample below the window and by -1 on one above it. Before ready each step is followed by 6
+cycles of lockout, long enough for the rail to enter the inner window after a +2 step at ss_cold,
+and ready rises after 4 consecutive samples inside the window. After ready
 each step is followed by 8 cycles of lockout, and the count changes only on a sample outside the
 window. When en falls, ready falls with the bias, the rail is discharged and the count is held for
 the next wake-up.
@@ -169,7 +170,7 @@ the next wake-up.
 | BIAS | 12 |
 | CHARGE, N low samples | N + 1 |
 | SETTLE | 8 |
-| each step before ready | 5 |
+| each step before ready | 7 |
 | in-window samples for ready | 4 |
 
 The window samples the rail at the falling edge of clk, where the rail has recovered from the
@@ -201,7 +202,7 @@ small one-off scripts that placed each device, its labels and its sizing note, a
 not kept. The levels above them are
 SPICE with estimated wire loads (the kit's `cparasitic`). The slice control is synthesised with
 Yosys to the kit's standard cells, and `syn/json_to_spice.py` writes its gate netlist as a SPICE
-subcircuit of the kit's cells (1,310 transistors). The whole-IP benches run that same gate
+subcircuit of the kit's cells (1,320 transistors). The whole-IP benches run that same gate
 netlist as an event model instead: Yosys flattens it with each cell's function from the kit's
 Liberty file, Icarus Verilog compiles it with `spice/slice_ctrl_event.sv`, which delays each
 output by 0.3 ns, and ngspice's d_cosim runs it between bridges at half the supply

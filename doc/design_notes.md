@@ -53,6 +53,7 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | The rail fell 40 mV below 0.90 V when a 4-slice load stepped on after ready | The count can only step +2 once every 9 cycles, while the bleed had only 2 slices of surplus to give up | The bleed starts each record near 4 slices, and the bench's load rises at a rate that one +2 step per lockout can follow |
 | In the first whole-IP runs with the inner window, CHARGE ended with the rail at 0.79 V (tt) and the count stepped down with the rail at 0.889 V | The window's tap switches were PMOS alone. While the rail was discharged they were off, the preamp gates floated to about 0.12 V on leakage, and the compensation caps then carried that error up the ramp, where it decayed over about 150 ns | An NMOS beside each PMOS makes each tap switch a transmission gate, so the gates follow their taps from 0 V; after the CHARGE overshoot the gates still read the rail about 5 mV high, decaying over about 150 ns (a replay of the ff_hot rail on the window alone) |
 | Attenuation of 22.3 dB at ss_cold (28.5 dB at tt, against 35.1 dB in the first cut) | The tone's count stands at 16 when ready rises at ss_cold, so the rail rests 6.7 mV low with little bleed current in hand, and the bleed loop's DC gain of 1 to 3, which makes the droop that the window reads, also lets the rail follow the converter's charge more than the first cut's loop did | Slices of 1.2 times the reference, and then the window's divider without compensation caps (both below): the tone with the larger slices alone gave -4.3 dB at ss_cold, because the window's gates read the rail high after CHARGE; with both, 38.5, 34.0 and 41.5 dB at tt, ss_cold and ff_hot, with the count held through every record |
+| With slices of 1.3 times the reference the count still stood at 16 when ready rose at ss_cold | The count stepped from 12 to 14 with the rail at 0.886 V. A count of 14 rests about 5 mV above the lower inner threshold there, and the bleed loop brings the rail up with a time constant of about 16 ns (crossover near 10 MHz), so the rail entered the inner window about 5 cycles after the step; the lockout of 4 cycles ended a cycle earlier, a sample at 0.893 V stepped the count again, and it reached 16 | The lockout after a step before ready is 6 cycles: the count is 14 at ready at ss_cold, the wake-up bench's load steps it to 16 and the rail moves 22.3 mV; the wake-ups take 45, 54 and 43 cycles at tt, ss_cold and ff_hot |
 
 ## Slice control
 
@@ -70,6 +71,7 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | An enable could glitch high at power-down with enables gated as `charged & (level[k] | !converting)` | `converting` could fall before `charged` | Each enable is `on & (level[k] | boost)`, and `on` and `boost` never move in opposite directions at one edge |
 | 1,350 transistors with the default ABC script, swinging by about 30 between small RTL changes | Delay-oriented mapping | An area script for ABC and the +2/-1 shift written in the thermometer's own order (1,310 transistors) |
 | ready stayed high for one cycle while pd discharged the rail at power-down | pd came straight from the synchroniser, while ready was cleared one edge later | ready is gated by the synchronised enable, so it falls with pd |
+| A change to the RTL did not reach the event model in an incremental build, so a wake-up run simulated the old logic | `slice_ctrl.v`, written by the same Yosys run as `slice_ctrl.json`, had a rule without a recipe, so make kept its old time and did not rebuild the flattened netlist | One grouped rule writes both files |
 
 ## Benches
 
@@ -81,8 +83,10 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | The first wake-up bench stopped on `v(tail): no such node` | A `stop when` condition reads only saved vectors, and the timer nodes were not saved | The timers are in the `.save` lists |
 | The rail moved 45 mV (tt) and 57 mV (ss_cold) through the wake-up bench's six-slice load | With the count at 12 to 14 at ready, 16 slices could not cover the converter and six more slices | The load ramps to three slices, more than the bleed's surplus at ready and within reach of the count |
 | With the larger slices the wake-up bench's load did not step the count at ff_hot: the rail sat at 0.887 V, at the lower outer threshold | The bench's copy of a slice kept the old size, so its three-slice load was 2.5 slices | The copy follows the slice, and the load ramps over 70 ns, slower than one +2 step per lockout after ready |
-| With the window's new divider the wake-up bench's load could not step the count at ss_cold, and the rail moved 34.7 mV | The count reaches its maximum of 16 before ready there: the divider's 39 uA joins the load, which is about 12.6 slices of 51.4 uA, and a count of 14 leaves less bleed than the lower inner threshold asks | Open, listed in signoff/pending. By the same figures, slices of about 1.3 times the reference would leave a count of 14 at ready (an estimate, not run) |
+| With the window's new divider the wake-up bench's load could not step the count at ss_cold, and the rail moved 34.7 mV | The count reaches its maximum of 16 before ready there: the divider's 39 uA joins the load, which is about 12.6 slices of 51.4 uA, and a count of 14 leaves less bleed than the lower inner threshold asks | Slices of 1.3 times the reference (attempt 2, below), and then a longer lockout before ready (attempt 3, in Whole converter) |
+| With slices of 1.3 times the reference (104 um, cascode 52 um, bleed 520 um) the count still stood at 16 when ready rose at ss_cold, so wakeup_count_step stayed missed there (the rail moved 22.8 mV) | See the next failure in Whole converter: the second step before ready came from the lockout, not from the load | A lockout of 6 cycles after a step before ready; the slices stay at 1.3 times, which keeps a count of 14 resting inside the inner window at ss_cold |
 | The tone took more than 66 CPU minutes at tt, against a budget of 40 | Device evaluation takes 91% of the time (70 of 77 s in a 40 ns run with `rusage all`), on 2,499 PSP transistors of which the slice control's kit cells are 1,310, and the record at reltol 1e-4 takes 46 time points a nanosecond | The whole-IP benches run the slice control's synthesised gate netlist as an event model in Icarus Verilog through ngspice's d_cosim, and the tone's record runs at reltol 2e-4, which gave 28.54 dB and 4.37 fC of supply spread at tt against 28.45 dB and 4.39 fC at 1e-4 (both with the slice control as kit cells). trtol 30 at 1e-4 was tried and not kept: it moved the per-cycle supply charges by 1.7 fC RMS and the attenuation by 0.7 dB |
+| With the slice control as an event model the tone still took 65 to 69 minutes, and its record took 74 time points a nanosecond against 35 with kit cells | Any XSPICE device in a deck makes ngspice cut trtol from 7 to 1 for the whole run (its log says "Reducing trtol to 1 for xspice 'A' devices"), and `.option trtol=7` does not undo it. Found by cutting the deck down: one adc_bridge on a DC node, with no events after time 0, doubled the time points of a 60 ns run (1,524 against 822 accepted) | `.option xtrtol=7` in the tone and wake-up benches keeps trtol at 7, with which their tolerances were chosen; the tone's record at tt now takes 36.5 time points a nanosecond |
 
 ## Crossed corners
 
@@ -100,16 +104,19 @@ schematic.
 
 | Figure (limit) | ss_hv_cold | ff_lv_hot | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|
-| phase margin, lowest over 0.1, 3 and 8 slices of bleed (45, and 50 on the schematic) | 89.2 deg | 84.9 deg | 103.5 deg, no crossover at 8 slices | 73.8 deg |
-| bias start-up (100 ns) | 59.3 ns | 29.7 ns | 70.3 ns | 26.9 ns |
+| phase margin, lowest over 0.1, 3 and 8 slices of bleed (45, and 50 on the schematic) | 85.7 deg | 81.5 deg | 100.4 deg, no crossover at 8 slices | 70.2 deg |
+| bias start-up (100 ns) | 62.5 ns | 31.2 ns | 74.3 ns | 28.2 ns |
 | comparator 1 systematic offset (8 mV sigma) | 0.92 mV | 0.25 mV | 0.92 mV | 0.25 mV |
 | window thresholds from nominal, lo, hi, inner lo, inner hi (3 mV) | -1.04, -0.85, -1.04, -0.98 mV | -0.83, -0.76, -0.80, -0.90 mV | 0.38, 0.82, 0.46, 0.61 mV | -0.49, -0.14, -0.48, -0.24 mV |
 | bleed at the inner thresholds, lower (1 or more) and upper (7 or less), and span (2 or more) | 1.85, 6.15, 4.30 slices | 2.41, 5.29, 2.88 slices | 2.11, 5.73, 3.62 slices | 2.21, 5.55, 3.34 slices |
 
-These figures come from `make crossed-short` on the working tree of the commit that enlarges the
-slices and rebuilds the window's divider. The first run of the section, before those changes,
-gave phase margins of 96.0, 91.7, 109.3 and 81.6 degrees, bias start-up of 52.9, 26.6, 63.9 and
-24.1 ns and thresholds within 0.30 mV of nominal; nothing failed in either run.
+These figures come from `make crossed-short` on the working tree of the commit that makes the
+slices 1.3 times the reference. Two earlier runs of the section gave, first before any of the
+slice and divider changes and then with slices of 1.2 times and the new divider, phase margins of
+96.0, 91.7, 109.3 and 81.6 degrees and then 89.2, 84.9, 103.5 and 73.8 degrees, and bias start-up
+of 52.9, 26.6, 63.9 and 24.1 ns and then 59.3, 29.7, 70.3 and 26.9 ns. The second run gave the
+same thresholds and bleed figures as this one, and the first gave thresholds within 0.30 mV of
+nominal. Nothing failed in any of the three runs.
 
 At ss_cold_bcs the loop gain with 8 slices of bleed stays below 0 dB at every frequency (its peak
 is -0.45 dB), because the OTA's gain is set by its rsil load resistor, which is lowest at bcs. The
