@@ -242,7 +242,7 @@ first reading.
        the rail within about 2 ns; the thresholds are centred again by the upper arm.
      - tone_count_steps and attenuation rows at ss_cold; window rows for the thresholds
    * - 24
-     - The slice control as 1,320 kit-cell transistors is half of the whole-IP benches' devices, and
+     - The slice control as 1,324 kit-cell transistors is half of the whole-IP benches' devices, and
        device evaluation is 91% of their CPU time, so the tone cannot meet its 40 CPU minutes on
        transistors at the reltol that its charges need.
      - high

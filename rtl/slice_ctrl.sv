@@ -34,7 +34,7 @@ module slice_ctrl (
   // OFF has en_sync low, BIAS en_sync alone, CHARGE on and boost, SETTLE and
   // TRACK on and converting. While converting, timer[3] marks a lockout: SETTLE
   // and each lockout after ready count 8 to 15, a lockout before ready 10 to 15,
-  // and the wrap to 0 ends it.
+  // the lockout as ready rises 12 to 15, and the wrap to 0 ends it.
   assign in_window = !lo && !hi;
   assign bias      = !on;
   assign lock      = converting && timer[3];
@@ -91,8 +91,13 @@ module slice_ctrl (
         timer <= timer + 4'd1;
 
       // Raise ready on the fourth in-window sample in a row
-      if (converting && !timer[3] && !confirmed && in_window && timer[1:0] == 2'd3)
+      // Lock out 4 cycles as ready rises: the window's gates move from the
+      // inner to the outer taps then, and a sample taken meanwhile stepped the
+      // count at ff_hot with the rail inside the outer window.
+      if (converting && !timer[3] && !confirmed && in_window && timer[1:0] == 2'd3) begin
         confirmed <= 1'b1;
+        timer     <= 4'd12;
+      end
     end
 
   // Drive outputs

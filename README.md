@@ -36,52 +36,59 @@ to a data converter.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function: largest code error | 1 LSB | 1 LSB (aperture 0.82 ns) | 1 LSB (aperture 0.82 ns) | 1 LSB (aperture 0.66 ns) |
-| sndr | 21 dB or more | 24.7 dB | 24.3 dB | 24.7 dB |
-| attenuation | 26 dB or more (stretch 32 dB) | 38.5 dB | 34.0 dB | 41.5 dB |
-| rail: largest distance from 0.90 V in the record | 30 mV | 11.3 mV (dip 5.2 mV, rest +5.1 mV) | 8.8 mV (dip 3.5 mV, rest +1.8 mV) | 12.5 mV (dip 7.1 mV, rest +6.6 mV) |
+| function: largest code error | 1 LSB | 1 LSB (aperture 0.82 ns) | 1 LSB (aperture 0.90 ns) | 1 LSB (aperture 0.66 ns) |
+| sndr | 21 dB or more | 24.7 dB | 24.6 dB | 24.6 dB |
+| attenuation | 26 dB or more (stretch 32 dB) | 37.8 dB | 37.4 dB | 39.1 dB |
+| rail: largest distance from 0.90 V in the record | 30 mV | 14.3 mV (dip 5.2 mV, rest +8.5 mV) | 11.3 mV (dip 3.5 mV, rest +5.1 mV) | 15.8 mV (dip 7.2 mV, rest +10.0 mV) |
 | count steps in the record | 0 | 0 (count 14) | 0 (count 16) | 0 (count 12) |
-| power | 3.0 mW | 1.82 mW, without the logic's own 0.10 mW | | |
-| correlation (stretch) | 0.1 | 0.034 (shuffled 95th percentile 0.172) | 0.030 (shuffled 95th percentile 0.173) | 0.089 (shuffled 95th percentile 0.177) |
-| wakeup, larger of two wake-ups | 80 cycles | 46 cycles | 56 cycles | 47 cycles |
+| power | 3.0 mW | 1.93 mW, without the logic's own 0.10 mW | | |
+| correlation (stretch) | 0.1 | 0.074 (shuffled 95th percentile 0.172) | 0.110, missed (shuffled 95th percentile 0.178) | 0.179, missed (shuffled 95th percentile 0.176) |
+| wakeup, larger of two wake-ups | 80 cycles | 45 cycles | 54 cycles | 43 cycles |
 | settled code of both wake-ups against the ideal code | 0 LSB | 0 | 0 | 0 |
-| count stepped by the load, and reloaded at SETTLE | 1 or more, 0 error | 14 to 16, 16 | 16 at ready, no step: missed | 12 to 14, 14 |
-| rail through the load after ready | 30 mV | 22.7 mV | 34.7 mV, missed | 24.6 mV |
+| count stepped by the load, and reloaded at SETTLE | 1 or more, 0 error | 12 to 14, 14 | 14 to 16, 16 | 11 to 13, 13 |
+| rail through the load after ready | 30 mV | 21.8 mV | 22.3 mV | 23.7 mV |
 | offset_sigma, 30 seeds | 8 mV | 5.27 mV | 5.03 mV | 6.75 mV |
-| phase_margin, lowest of 0.1, 3 and 8 slices of bleed | 45 degrees (50 on the schematic) | 86.8 | 91.6 | 81.7 |
+| phase_margin, lowest of 0.1, 3 and 8 slices of bleed | 45 degrees (50 on the schematic) | 83.4 | 88.2 | 78.1 |
 | OTA offset at the rail (rest point at 4 slices), sigma of 30 seeds | 2 mV | 1.51 mV | 1.47 mV | 1.66 mV |
 | bleed at the lower and upper inner thresholds, and span, worst of 10 seeds | 1 or more, 7 or less, 2 or more slices | 1.77, 5.87, 3.26 | 1.45, 6.73, 4.00 | 2.07, 5.27, 2.60 |
-| capacitance from the rail to vdd-side nodes | 1 pF (plan) | 656 fF | 835 fF | 561 fF |
-| bias_startup | 100 ns | 44.4 ns | 82.3 ns | 24.2 ns |
+| capacitance from the rail to vdd-side nodes | 1 pF (plan) | 730 fF | 939 fF | 620 fF |
+| bias_startup | 100 ns | 46.8 ns | 86.7 ns | 25.5 ns |
 | window thresholds, sigma of 30 seeds: outer lo, outer hi, inner lo, inner hi | 1 mV | 0.59, 0.78, 0.59, 0.79 mV | 0.56, 0.72, 0.55, 0.72 mV | 0.66, 0.90, 0.67, 0.93 mV |
 | window thresholds, worst distance from nominal over 30 seeds | 3 mV | 1.66 mV | 1.73 mV | 2.40 mV |
 
-Every figure above comes from the schematic. The tone and wake-up figures come from `signoff sim`
-runs of the circuits and benches of commit 252185c, side by side with other runs on this machine
-of eight cores, with the slice control as an event model of its gate netlist (see Blocks). The
-loop, window and start-up figures come from `signoff sim` runs of the same circuits with their
-mismatch seeds. A run of `.ci/run` in a clean clone of commit 252185c, with an empty HOME, gave
-the same tone and wake-up figures and ended SIGNOFF OPEN, with only listed items open. The
-comparator's offsets come from the clean-clone CI run of commit f9bca70; the comparator has not
-changed since, and the run of 252185c gave the same worst case, 6.75 mV at ff_hot. At ss_cold the count reaches its maximum of 16 before ready, so
-the wake-up bench's load cannot raise it there, and the two rows of its load step are missed at
-that corner. No figure comes from an extracted layout, because the core is not drawn yet, and none
-from the real-number model, which does not exist yet. The rows that are not met, and the parts
-that are not built, are listed in `signoff/pending`, which CI prints.
+Every figure above comes from the schematic, in the run of `.ci/run` in a clean clone of commit
+7daf12a with an empty HOME (eight cores, wall time 43 min 19 s), which ended SIGNOFF OPEN with
+only listed items open. The whole-IP benches run the slice control as an event model of its gate
+netlist (see Blocks). The comparator's offsets come from the same run; the comparator has not
+changed since commit f9bca70, whose run gave the same figures. The correlation is a stretch row,
+which gates nothing: at ss_cold and ff_hot it is above 0.1, and at ff_hot just above the 95th
+percentile of the same record with its codes shuffled, so over 128 cycles it is at the edge of
+what chance gives. The loop bench also runs seeds 11 to 30 for the OTA's offset row: in three of
+them at ss_cold (seeds 26, 28 and 30) the bleed at the upper inner threshold is 7.01 to 7.15
+slices, above the 7 slices that the row asks of its 10 seeds, so a record there could start with
+less bleed headroom than the row intends. No figure comes from an extracted layout, because the
+core is not drawn yet, and none from the real-number model, which does not exist yet. The rows
+that are not met, and the parts that are not built, are listed in `signoff/pending`, which CI
+prints.
 
 ## Wake-up budget
 
 The wake-up bench at each corner, first wake-up after reset and second wake-up with the count that
-its load stepped, in cycles (schematic, the `signoff sim` runs named under Results):
+its load stepped, in cycles (schematic, the CI run named under Results):
 
 | Phase | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | synchroniser and BIAS, to the start of CHARGE | 13, 13 | 13, 13 | 13, 13 |
-| CHARGE with 16 slices and the boost | 13, 11 | 19, 14 | 10, 9 |
-| SETTLE and TRACK to ready | 18, 17 | 22, 17 | 12, 23 |
-| count steps before ready | 1, 1 | 2, 1 | 0, 2 |
-| count reloaded, count at ready | 12 to 14, 16 to 15 | 12 to 16, 16 to 15 | 12 to 12, 14 to 12 |
-| wake-up figure (enable to the first valid code) | 46, 43 | 56, 46 | 37, 47 |
+| CHARGE with 16 slices and the boost | 13, 11 | 19, 14 | 9, 9 |
+| SETTLE and TRACK to ready | 12, 19 | 20, 19 | 19, 19 |
+| count steps before ready | 0, 1 | 1, 1 | 1, 2 |
+| count reloaded, count at ready | 12 to 12, 14 to 13 | 12 to 14, 16 to 15 | 12 to 11, 13 to 11 |
+| wake-up figure (enable to the first valid code) | 40, 45 | 54, 48 | 43, 43 |
+
+At ss_cold a count of 14 rests about 5 mV inside the lower inner threshold, so the count at ready
+there depends on the path: the wake-up bench, with a DC input, reaches ready at 14, and the tone
+bench, with its tone, at 16 (ready after 60 cycles). The lockout of 6 cycles after each step before
+ready lets the rail enter the inner window after a +2 step before the next sample can step again.
 
 The window's divider has no compensation caps: in a run of the window alone through the wake-up's
 ramp to 0.96 V and back to 0.885 V, its gates were within 0.02 mV of their taps 55 ns after the
@@ -96,9 +103,9 @@ held through the record, and the rail's mean at the window's sampling instants.
 
 | Term | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dip below the sampled rail | 5.2 mV | 3.5 mV | 7.1 mV |
-| rest of the sampled rail from 0.90 V | +5.1 mV | +1.8 mV | +6.6 mV |
-| largest distance from 0.90 V in the record | 11.3 mV | 8.8 mV | 12.5 mV |
+| dip below the sampled rail | 5.2 mV | 3.5 mV | 7.2 mV |
+| rest of the sampled rail from 0.90 V | +8.5 mV | +5.1 mV | +10.0 mV |
+| largest distance from 0.90 V in the record | 14.3 mV | 11.3 mV | 15.8 mV |
 | lowest rail with the rail resting at the lower outer threshold: 0.889 V less 3 sigma of the window (1.8, 1.7 and 2.0 mV) and the dip | 0.882 V | 0.884 V | 0.880 V |
 
 The dip stays below 15 mV at every corner, so the lower thresholds stay at 0.889 V (outer) and
@@ -159,7 +166,8 @@ reads low. It then reloads the held count and starts the converter, and SETTLE w
 cycles, in which no sample steps the count or counts towards ready. In TRACK the count steps by +2
 on a sample below the window and by -1 on one above it. Before ready each step is followed by 6
 cycles of lockout, long enough for the rail to enter the inner window after a +2 step at ss_cold,
-and ready rises after 4 consecutive samples inside the window. After ready
+and ready rises after 4 consecutive samples inside the window. Ready starts a lockout of 4
+cycles, while the window's preamp gates move from the inner to the outer taps. After ready
 each step is followed by 8 cycles of lockout, and the count changes only on a sample outside the
 window. When en falls, ready falls with the bias, the rail is discharged and the count is held for
 the next wake-up.
@@ -202,7 +210,7 @@ small one-off scripts that placed each device, its labels and its sizing note, a
 not kept. The levels above them are
 SPICE with estimated wire loads (the kit's `cparasitic`). The slice control is synthesised with
 Yosys to the kit's standard cells, and `syn/json_to_spice.py` writes its gate netlist as a SPICE
-subcircuit of the kit's cells (1,320 transistors). The whole-IP benches run that same gate
+subcircuit of the kit's cells (1,324 transistors). The whole-IP benches run that same gate
 netlist as an event model instead: Yosys flattens it with each cell's function from the kit's
 Liberty file, Icarus Verilog compiles it with `spice/slice_ctrl_event.sv`, which delays each
 output by 0.3 ns, and ngspice's d_cosim runs it between bridges at half the supply
@@ -234,27 +242,37 @@ The tone bench runs the wake-up at reltol 1e-3 and switches to 2e-4 with KLU whe
 and it ends 131 cycles after ready. At tt, with the slice control as kit cells, the record at
 2e-4 gave 28.54 dB of attenuation and 4.37 fC of supply spread, against 28.45 dB and 4.39 fC at
 1e-4 (runs of the circuit before the slices and the window's divider changed). The wake-up bench
-runs at reltol 1e-3 throughout and ends 12 cycles after the second ready; its figures at tt were
-the same at reltol 5e-4 in runs of an earlier version of the circuit. Both benches time their load, power-down and
-end from ready with bench integrators, so that no corner simulates idle cycles. The time of each
-bench on one ngspice thread on this machine of eight cores (ngspice's analysis time for the
-whole-IP benches, of which about 90% was CPU time while the cores were shared):
+runs at reltol 1e-3 with KLU throughout and ends 12 cycles after the second ready; its figures at
+tt were the same at reltol 5e-4 in runs of an earlier version of the circuit. Both benches time
+their load, power-down and end from ready with bench integrators, so that no corner simulates idle
+cycles.
 
-| Bench | Time |
+Both benches set `.option xtrtol=7`. Any XSPICE device in a deck, here the slice control's bridges
+and d_cosim, makes ngspice cut trtol from 7 to 1 for the whole run (its log says "Reducing trtol to
+1 for xspice 'A' devices"), and `.option trtol` does not undo it. At trtol 1 the tone's record took
+74 time points a nanosecond; at 7, the value with which the tolerances above were chosen, it takes
+36.5 at tt. Larger values were tried and not kept: at xtrtol 10 and 14 the tone at tt stopped on
+"timestep too small" at 162 and 146 ns.
+
+At its end each whole-IP bench prints ngspice's elapsed time and, from `ps`, the CPU time of every
+ngspice run on the machine; its own line names its deck. CPU time on one ngspice thread on this
+machine of eight cores:
+
+| Bench | CPU time |
 |---|---|
-| tone, whole IP | 64.9, 68.8 and 68.9 min at tt, ss_cold and ff_hot in the clean-clone CI run of commit 252185c; 74.5, 74.9 and 70.9 min in the runs named under Results |
-| tone, whole IP, slice control as kit cells, record at 2e-4 | 73.5 min of CPU at tt, beside six other runs |
-| wakeup, whole IP | 35.5, 35.9 and 30.8 min at tt, ss_cold and ff_hot in the same CI run; 37.6, 38.1 and 33.0 min in the runs named under Results |
+| tone, whole IP | 40.8, 41.0 and 38.2 min at tt, ss_cold and ff_hot in the CI run named under Results, beside the wake-ups and the mismatch runs; TONE_ALONE |
+| wakeup, whole IP | 17.2, 19.0 and 16.4 min at tt, ss_cold and ff_hot in the same CI run |
 | offset, one seed | 17 s |
 | window, one seed of four thresholds | about 20 s |
 | loop | 5 s |
 | startup, three cases | about 30 s |
 
-The tone misses the budget of 40 CPU minutes. Device evaluation takes 91% of its time, and the
-slice control's kit cells are 1,310 of its 2,499 transistors; as an event model the slice control
-takes 43% less time a Newton iteration, but the record then takes 74 time points a nanosecond
-instead of 35, and the run is no shorter. The budget is listed in `signoff/pending`. CI prints
-its own wall time at its end: 69 minutes 26 seconds on eight cores for commit 252185c.
+The tone misses the budget of 40 CPU minutes by about a minute at tt and ss_cold under CI's load,
+and the budget stays listed in `signoff/pending`. Device evaluation takes 91% of its time; with
+the slice control as an event model a Newton iteration takes half the time it takes with the
+slice control's kit-cell transistors (16.6 against 33.4 ms in the first 60 ns of the tone at
+tt). CI prints its own wall time at its end: 43 minutes 19 seconds on eight cores for
+commit 7daf12a.
 
 ## Open items
 
