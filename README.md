@@ -57,8 +57,10 @@ to a data converter.
 | window thresholds, worst distance from nominal over 30 seeds | 3 mV | 1.66 mV | 1.73 mV | 2.40 mV |
 
 Every figure above comes from the schematic, in the run of `.ci/run` in a clean clone of commit
-7daf12a with an empty HOME (eight cores, wall time 43 min 19 s), which ended SIGNOFF OPEN with
-only listed items open. The whole-IP benches run the slice control as an event model of its gate
+7369094 with an empty HOME (eight cores, wall time 40 min 3 s), which ended SIGNOFF OPEN with
+only listed items open. The run of commit 7daf12a, before the lockout as ready rises, gave the
+same figures, except that the second wake-up at ff_hot stepped the count from 12 to 11 on the
+first sample after ready (see Operation). The whole-IP benches run the slice control as an event model of its gate
 netlist (see Blocks). The comparator's offsets come from the same run; the comparator has not
 changed since commit f9bca70, whose run gave the same figures. The correlation is a stretch row,
 which gates nothing: at ss_cold and ff_hot it is above 0.1, and at ff_hot just above the 95th
@@ -81,8 +83,8 @@ its load stepped, in cycles (schematic, the CI run named under Results):
 | synchroniser and BIAS, to the start of CHARGE | 13, 13 | 13, 13 | 13, 13 |
 | CHARGE with 16 slices and the boost | 13, 11 | 19, 14 | 9, 9 |
 | SETTLE and TRACK to ready | 12, 19 | 20, 19 | 19, 19 |
-| count steps before ready | 0, 1 | 1, 1 | 1, 2 |
-| count reloaded, count at ready | 12 to 12, 14 to 13 | 12 to 14, 16 to 15 | 12 to 11, 13 to 11 |
+| count steps before ready | 0, 1 | 1, 1 | 1, 1 |
+| count reloaded, count at ready | 12 to 12, 14 to 13 | 12 to 14, 16 to 15 | 12 to 11, 13 to 12 |
 | wake-up figure (enable to the first valid code) | 40, 45 | 54, 48 | 43, 43 |
 
 At ss_cold a count of 14 rests about 5 mV inside the lower inner threshold, so the count at ready
@@ -260,19 +262,21 @@ machine of eight cores:
 
 | Bench | CPU time |
 |---|---|
-| tone, whole IP | 40.8, 41.0 and 38.2 min at tt, ss_cold and ff_hot in the CI run named under Results, beside the wake-ups and the mismatch runs; TONE_ALONE |
-| wakeup, whole IP | 17.2, 19.0 and 16.4 min at tt, ss_cold and ff_hot in the same CI run |
+| tone, whole IP | 38.9, 38.9 and 36.1 min at tt, ss_cold and ff_hot in the CI run named under Results, beside the wake-ups and the mismatch runs; 40.8, 41.0 and 38.2 min in the CI run of commit 7daf12a, with the same deck and circuit; 37.9 min at tt (elapsed time at 99% CPU) in a run of the same deck that shared the machine with up to eight other ngspice runs, and ran alone for some minutes |
+| wakeup, whole IP | 15.4, 17.4 and 15.3 min at tt, ss_cold and ff_hot in the CI run named under Results; 17.2, 19.0 and 16.4 min in that of commit 7daf12a |
 | offset, one seed | 17 s |
 | window, one seed of four thresholds | about 20 s |
 | loop | 5 s |
 | startup, three cases | about 30 s |
 
-The tone misses the budget of 40 CPU minutes by about a minute at tt and ss_cold under CI's load,
-and the budget stays listed in `signoff/pending`. Device evaluation takes 91% of its time; with
+The tone meets the budget of 40 CPU minutes in the CI run named under Results by about a minute,
+and missed it by about a minute at tt and ss_cold in the run before it, with the same deck and
+circuit. The margin lies within the spread between runs, so the budget stays listed in
+`signoff/pending`. Device evaluation takes 91% of its time; with
 the slice control as an event model a Newton iteration takes half the time it takes with the
 slice control's kit-cell transistors (16.6 against 33.4 ms in the first 60 ns of the tone at
-tt). CI prints its own wall time at its end: 43 minutes 19 seconds on eight cores for
-commit 7daf12a.
+tt). CI prints its own wall time at its end: 40 minutes 3 seconds on eight cores for
+commit 7369094.
 
 ## Open items
 

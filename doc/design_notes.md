@@ -54,7 +54,7 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | In the first whole-IP runs with the inner window, CHARGE ended with the rail at 0.79 V (tt) and the count stepped down with the rail at 0.889 V | The window's tap switches were PMOS alone. While the rail was discharged they were off, the preamp gates floated to about 0.12 V on leakage, and the compensation caps then carried that error up the ramp, where it decayed over about 150 ns | An NMOS beside each PMOS makes each tap switch a transmission gate, so the gates follow their taps from 0 V; after the CHARGE overshoot the gates still read the rail about 5 mV high, decaying over about 150 ns (a replay of the ff_hot rail on the window alone) |
 | Attenuation of 22.3 dB at ss_cold (28.5 dB at tt, against 35.1 dB in the first cut) | The tone's count stands at 16 when ready rises at ss_cold, so the rail rests 6.7 mV low with little bleed current in hand, and the bleed loop's DC gain of 1 to 3, which makes the droop that the window reads, also lets the rail follow the converter's charge more than the first cut's loop did | Slices of 1.2 times the reference, and then the window's divider without compensation caps (both below): the tone with the larger slices alone gave -4.3 dB at ss_cold, because the window's gates read the rail high after CHARGE; with both, 38.5, 34.0 and 41.5 dB at tt, ss_cold and ff_hot, with the count held through every record |
 | With slices of 1.3 times the reference the count still stood at 16 when ready rose at ss_cold | The count stepped from 12 to 14 with the rail at 0.886 V. A count of 14 rests about 5 mV above the lower inner threshold there, and the bleed loop brings the rail up with a time constant of about 16 ns (crossover near 10 MHz), so the rail entered the inner window about 5 cycles after the step; the lockout of 4 cycles ended a cycle earlier, a sample at 0.893 V stepped the count again, and it reached 16 | The lockout after a step before ready is 6 cycles: the count is 14 at ready at ss_cold, the wake-up bench's load steps it to 16 and the rail moves 22.3 mV; the wake-ups take 45, 54 and 43 cycles at tt, ss_cold and ff_hot |
-| In the wake-up bench's second wake-up at ff_hot the count stepped down from 12 to 11 on the first sample after ready, with the rail at 0.915 V, inside the outer window (commit 7daf12a) | The rail had rested within about 2 mV of the upper inner threshold while ready was confirmed. The first sample after ready is taken half a cycle after the window's gates start to move from the inner to the outer taps; its comparison read high. The gates' settling was not simulated on its own | A lockout of 4 cycles as ready rises, so that no sample taken while the gates move can step the count |
+| In the wake-up bench's second wake-up at ff_hot the count stepped down from 12 to 11 on the first sample after ready, with the rail at 0.915 V, inside the outer window (commit 7daf12a) | The rail had rested within about 2 mV of the upper inner threshold while ready was confirmed. The first sample after ready is taken half a cycle after the window's gates start to move from the inner to the outer taps; its comparison read high. The gates' settling was not simulated on its own | A lockout of 4 cycles as ready rises, so that no sample taken while the gates move can step the count; in CI of commit 7369094 the count held at 12 through that wake-up's ready |
 
 ## Slice control
 
@@ -87,7 +87,7 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | With the window's new divider the wake-up bench's load could not step the count at ss_cold, and the rail moved 34.7 mV | The count reaches its maximum of 16 before ready there: the divider's 39 uA joins the load, which is about 12.6 slices of 51.4 uA, and a count of 14 leaves less bleed than the lower inner threshold asks | Slices of 1.3 times the reference (attempt 2, below), and then a longer lockout before ready (attempt 3, in Whole converter) |
 | With slices of 1.3 times the reference (104 um, cascode 52 um, bleed 520 um) the count still stood at 16 when ready rose at ss_cold, so wakeup_count_step stayed missed there (the rail moved 22.8 mV) | See the next failure in Whole converter: the second step before ready came from the lockout, not from the load | A lockout of 6 cycles after a step before ready; the slices stay at 1.3 times, which keeps a count of 14 resting inside the inner window at ss_cold |
 | The tone took more than 66 CPU minutes at tt, against a budget of 40 | Device evaluation takes 91% of the time (70 of 77 s in a 40 ns run with `rusage all`), on 2,499 PSP transistors of which the slice control's kit cells are 1,310, and the record at reltol 1e-4 takes 46 time points a nanosecond | The whole-IP benches run the slice control's synthesised gate netlist as an event model in Icarus Verilog through ngspice's d_cosim, and the tone's record runs at reltol 2e-4, which gave 28.54 dB and 4.37 fC of supply spread at tt against 28.45 dB and 4.39 fC at 1e-4 (both with the slice control as kit cells). trtol 30 at 1e-4 was tried and not kept: it moved the per-cycle supply charges by 1.7 fC RMS and the attenuation by 0.7 dB |
-| With the slice control as an event model the tone still took 65 to 69 minutes, and its record took 74 time points a nanosecond against 35 with kit cells | Any XSPICE device in a deck makes ngspice cut trtol from 7 to 1 for the whole run (its log says "Reducing trtol to 1 for xspice 'A' devices"), and `.option trtol=7` does not undo it. Found by cutting the deck down: one adc_bridge on a DC node, with no events after time 0, doubled the time points of a 60 ns run (1,524 against 822 accepted) | `.option xtrtol=7` in the tone and wake-up benches keeps trtol at 7, with which their tolerances were chosen; the tone's record at tt now takes 36.5 time points a nanosecond, and the tone took 40.8, 41.0 and 38.2 CPU minutes at tt, ss_cold and ff_hot in CI (commit 7daf12a), still above the budget of 40 at two corners |
+| With the slice control as an event model the tone still took 65 to 69 minutes, and its record took 74 time points a nanosecond against 35 with kit cells | Any XSPICE device in a deck makes ngspice cut trtol from 7 to 1 for the whole run (its log says "Reducing trtol to 1 for xspice 'A' devices"), and `.option trtol=7` does not undo it. Found by cutting the deck down: one adc_bridge on a DC node, with no events after time 0, doubled the time points of a 60 ns run (1,524 against 822 accepted) | `.option xtrtol=7` in the tone and wake-up benches keeps trtol at 7, with which their tolerances were chosen; the tone's record at tt now takes 36.5 time points a nanosecond, and the tone took 40.8, 41.0 and 38.2 CPU minutes at tt, ss_cold and ff_hot in CI (commit 7daf12a), and 38.9, 38.9 and 36.1 in CI of commit 7369094, within about a minute of the budget of 40 either way |
 | The tone at tt stopped on "timestep too small" at 162 ns with xtrtol 10, and at 146 ns with 14 (tried to bring the tone under 40 CPU minutes) | Not examined further: ngspice named the node refp, after a step cut to 3e-22 s | Not kept; trtol stays at 7 |
 
 ## Crossed corners
