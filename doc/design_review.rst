@@ -252,7 +252,7 @@ first reading.
        its inputs hold while the count holds, which the tone_count_steps row checks, and its
        clocking repeats every cycle, so its charge is the same in every cycle and does not enter
        the attenuation; the power row at tt leaves out its own draw (96 uW on the kit's
-       transistors). The event model takes 43% less time a Newton iteration. Its XSPICE devices
+       transistors). The event model takes about half the time a Newton iteration. Its XSPICE devices
        make ngspice cut trtol from 7 to 1, which doubled the time points until the benches set
        xtrtol=7, the default with which their tolerances were chosen.
      - tone and wakeup rows; CPU times in the README

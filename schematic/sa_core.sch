@@ -38,7 +38,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l0 lab=x0}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=vbp}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l3 lab=vdd}
-T {1.3 times the reference: count 14 at ready at ss_cold} 40 40 0 0 0.2 0.2 {}
+T {1.3 times the reference: a count of 14 rests inside the inner window at ss_cold} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MCAS0 l=0.2u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 30 0 0 {name=l4 lab=rail}
 C {lab_pin.sym} 400 0 0 0 {name=l5 lab=g0}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 1700 30 0 0 {name=l16 lab=x1}
 C {lab_pin.sym} 1660 0 0 0 {name=l17 lab=vbp}
 C {lab_pin.sym} 1700 -30 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 1700 0 0 0 {name=l19 lab=vdd}
-T {1.3 times the reference: count 14 at ready at ss_cold} 1720 40 0 0 0.2 0.2 {}
+T {1.3 times the reference: a count of 14 rests inside the inner window at ss_cold} 1720 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MCAS1 l=0.2u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 0 {name=l20 lab=rail}
 C {lab_pin.sym} 2080 0 0 0 {name=l21 lab=g1}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 860 250 0 0 {name=l32 lab=x2}
 C {lab_pin.sym} 820 220 0 0 {name=l33 lab=vbp}
 C {lab_pin.sym} 860 190 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 860 220 0 0 {name=l35 lab=vdd}
-T {1.3 times the reference: count 14 at ready at ss_cold} 880 260 0 0 0.2 0.2 {}
+T {1.3 times the reference: a count of 14 rests inside the inner window at ss_cold} 880 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 220 0 0 {name=MCAS2 l=0.2u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 250 0 0 {name=l36 lab=rail}
 C {lab_pin.sym} 1240 220 0 0 {name=l37 lab=g2}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 20 470 0 0 {name=l48 lab=x3}
 C {lab_pin.sym} -20 440 0 0 {name=l49 lab=vbp}
 C {lab_pin.sym} 20 410 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 20 440 0 0 {name=l51 lab=vdd}
-T {1.3 times the reference: count 14 at ready at ss_cold} 40 480 0 0 0.2 0.2 {}
+T {1.3 times the reference: a count of 14 rests inside the inner window at ss_cold} 40 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 440 0 0 {name=MCAS3 l=0.2u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 470 0 0 {name=l52 lab=rail}
 C {lab_pin.sym} 400 440 0 0 {name=l53 lab=g3}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 1700 470 0 0 {name=l64 lab=x4}
 C {lab_pin.sym} 1660 440 0 0 {name=l65 lab=vbp}
 C {lab_pin.sym} 1700 410 0 0 {name=l66 lab=vdd}
 C {lab_pin.sym} 1700 440 0 0 {name=l67 lab=vdd}
-T {1.3 times the reference: count 14 at ready at ss_cold} 1720 480 0 0 0.2 0.2 {}
+T {1.3 times the reference: a count of 14 rests inside the inner window at ss_cold} 1720 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 440 0 0 {name=MCAS4 l=0.2u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 470 0 0 {name=l68 lab=rail}
 C {lab_pin.sym} 2080 440 0 0 {name=l69 lab=g4}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 860 690 0 0 {name=l80 lab=x5}
 C {lab_pin.sym} 820 660 0 0 {name=l81 lab=vbp}
 C {lab_pin.sym} 860 630 0 0 {name=l82 lab=vdd}
 C {lab_pin.sym} 860 660 0 0 {name=l83 lab=vdd}
-T {1.3 times the reference: count 14 at ready at ss_cold} 880 700 0 0 0.2 0.2 {}
+T {1.3 times the reference: a count of 14 rests inside the inner window at ss_cold} 880 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 660 0 0 {name=MCAS5 l=0.2u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 690 0 0 {name=l84 lab=rail}
 C {lab_pin.sym} 1240 660 0 0 {name=l85 lab=g5}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 20 910 0 0 {name=l96 lab=x6}
 C {lab_pin.sym} -20 880 0 0 {name=l97 lab=vbp}
 C {lab_pin.sym} 20 850 0 0 {name=l98 lab=vdd}
 C {lab_pin.sym} 20 880 0 0 {name=l99 lab=vdd}
-T {1.3 times the reference: count 14 at ready at ss_cold} 40 920 0 0 0.2 0.2 {}
+T {1.3 times the reference: a count of 14 rests inside the inner window at ss_cold} 40 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 880 0 0 {name=MCAS6 l=0.2u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 910 0 0 {name=l100 lab=rail}
 C {lab_pin.sym} 400 880 0 0 {name=l101 lab=g6}
@@ -206,7 +206,7 @@ C {lab_pin.sym} 1700 910 0 0 {name=l112 lab=x7}
 C {lab_pin.sym} 1660 880 0 0 {name=l113 lab=vbp}
 C {lab_pin.sym} 1700 850 0 0 {name=l114 lab=vdd}
 C {lab_pin.sym} 1700 880 0 0 {name=l115 lab=vdd}
-T {1.3 times the reference: count 14 at ready at ss_cold} 1720 920 0 0 0.2 0.2 {}
+T {1.3 times the reference: a count of 14 rests inside the inner window at ss_cold} 1720 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 880 0 0 {name=MCAS7 l=0.2u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 910 0 0 {name=l116 lab=rail}
 C {lab_pin.sym} 2080 880 0 0 {name=l117 lab=g7}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 860 1130 0 0 {name=l128 lab=x8}
 C {lab_pin.sym} 820 1100 0 0 {name=l129 lab=vbp}
 C {lab_pin.sym} 860 1070 0 0 {name=l130 lab=vdd}
 C {lab_pin.sym} 860 1100 0 0 {name=l131 lab=vdd}
-T {1.3 times the reference: count 14 at ready at ss_cold} 880 1140 0 0 0.2 0.2 {}
+T {1.3 times the reference: a count of 14 rests inside the inner window at ss_cold} 880 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1100 0 0 {name=MCAS8 l=0.2u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 1130 0 0 {name=l132 lab=rail}
 C {lab_pin.sym} 1240 1100 0 0 {name=l133 lab=g8}
@@ -254,7 +254,7 @@ C {lab_pin.sym} 20 1350 0 0 {name=l144 lab=x9}
 C {lab_pin.sym} -20 1320 0 0 {name=l145 lab=vbp}
 C {lab_pin.sym} 20 1290 0 0 {name=l146 lab=vdd}
 C {lab_pin.sym} 20 1320 0 0 {name=l147 lab=vdd}
-T {1.3 times the reference: count 14 at ready at ss_cold} 40 1360 0 0 0.2 0.2 {}
+T {1.3 times the reference: a count of 14 rests inside the inner window at ss_cold} 40 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1320 0 0 {name=MCAS9 l=0.2u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1350 0 0 {name=l148 lab=rail}
 C {lab_pin.sym} 400 1320 0 0 {name=l149 lab=g9}
@@ -278,7 +278,7 @@ C {lab_pin.sym} 1700 1350 0 0 {name=l160 lab=x10}
 C {lab_pin.sym} 1660 1320 0 0 {name=l161 lab=vbp}
 C {lab_pin.sym} 1700 1290 0 0 {name=l162 lab=vdd}
 C {lab_pin.sym} 1700 1320 0 0 {name=l163 lab=vdd}
-T {1.3 times the reference: count 14 at ready at ss_cold} 1720 1360 0 0 0.2 0.2 {}
+T {1.3 times the reference: a count of 14 rests inside the inner window at ss_cold} 1720 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1320 0 0 {name=MCAS10 l=0.2u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1350 0 0 {name=l164 lab=rail}
 C {lab_pin.sym} 2080 1320 0 0 {name=l165 lab=g10}
@@ -302,7 +302,7 @@ C {lab_pin.sym} 860 1570 0 0 {name=l176 lab=x11}
 C {lab_pin.sym} 820 1540 0 0 {name=l177 lab=vbp}
 C {lab_pin.sym} 860 1510 0 0 {name=l178 lab=vdd}
 C {lab_pin.sym} 860 1540 0 0 {name=l179 lab=vdd}
-T {1.3 times the reference: count 14 at ready at ss_cold} 880 1580 0 0 0.2 0.2 {}
+T {1.3 times the reference: a count of 14 rests inside the inner window at ss_cold} 880 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1540 0 0 {name=MCAS11 l=0.2u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 1570 0 0 {name=l180 lab=rail}
 C {lab_pin.sym} 1240 1540 0 0 {name=l181 lab=g11}
@@ -326,7 +326,7 @@ C {lab_pin.sym} 20 1790 0 0 {name=l192 lab=x12}
 C {lab_pin.sym} -20 1760 0 0 {name=l193 lab=vbp}
 C {lab_pin.sym} 20 1730 0 0 {name=l194 lab=vdd}
 C {lab_pin.sym} 20 1760 0 0 {name=l195 lab=vdd}
-T {1.3 times the reference: count 14 at ready at ss_cold} 40 1800 0 0 0.2 0.2 {}
+T {1.3 times the reference: a count of 14 rests inside the inner window at ss_cold} 40 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1760 0 0 {name=MCAS12 l=0.2u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1790 0 0 {name=l196 lab=rail}
 C {lab_pin.sym} 400 1760 0 0 {name=l197 lab=g12}
@@ -350,7 +350,7 @@ C {lab_pin.sym} 1700 1790 0 0 {name=l208 lab=x13}
 C {lab_pin.sym} 1660 1760 0 0 {name=l209 lab=vbp}
 C {lab_pin.sym} 1700 1730 0 0 {name=l210 lab=vdd}
 C {lab_pin.sym} 1700 1760 0 0 {name=l211 lab=vdd}
-T {1.3 times the reference: count 14 at ready at ss_cold} 1720 1800 0 0 0.2 0.2 {}
+T {1.3 times the reference: a count of 14 rests inside the inner window at ss_cold} 1720 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1760 0 0 {name=MCAS13 l=0.2u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1790 0 0 {name=l212 lab=rail}
 C {lab_pin.sym} 2080 1760 0 0 {name=l213 lab=g13}
@@ -374,7 +374,7 @@ C {lab_pin.sym} 860 2010 0 0 {name=l224 lab=x14}
 C {lab_pin.sym} 820 1980 0 0 {name=l225 lab=vbp}
 C {lab_pin.sym} 860 1950 0 0 {name=l226 lab=vdd}
 C {lab_pin.sym} 860 1980 0 0 {name=l227 lab=vdd}
-T {1.3 times the reference: count 14 at ready at ss_cold} 880 2020 0 0 0.2 0.2 {}
+T {1.3 times the reference: a count of 14 rests inside the inner window at ss_cold} 880 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1980 0 0 {name=MCAS14 l=0.2u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 2010 0 0 {name=l228 lab=rail}
 C {lab_pin.sym} 1240 1980 0 0 {name=l229 lab=g14}
@@ -398,7 +398,7 @@ C {lab_pin.sym} 20 2230 0 0 {name=l240 lab=x15}
 C {lab_pin.sym} -20 2200 0 0 {name=l241 lab=vbp}
 C {lab_pin.sym} 20 2170 0 0 {name=l242 lab=vdd}
 C {lab_pin.sym} 20 2200 0 0 {name=l243 lab=vdd}
-T {1.3 times the reference: count 14 at ready at ss_cold} 40 2240 0 0 0.2 0.2 {}
+T {1.3 times the reference: a count of 14 rests inside the inner window at ss_cold} 40 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 2200 0 0 {name=MCAS15 l=0.2u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 2230 0 0 {name=l244 lab=rail}
 C {lab_pin.sym} 400 2200 0 0 {name=l245 lab=g15}
