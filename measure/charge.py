@@ -4,6 +4,9 @@ import numpy as np
 
 from .waveform import MeasurementError
 
+# Relative spread below which a per-cycle record is taken as constant
+RESOLUTION = 1e-9
+
 
 def attenuation_db(core_charge, supply_charge):
     """RMS variation of the core's per-cycle charge over that of the supply pin, about each mean."""
@@ -12,11 +15,16 @@ def attenuation_db(core_charge, supply_charge):
     if core.size != supply.size or core.size < 2:
         raise MeasurementError("the two charge records must be equal and longer than one cycle")
     core_spread, supply_spread = core.std(), supply.std()
-    if core_spread <= 0:
+    if not varies(core):
         raise MeasurementError("the core's charge does not vary")
-    if supply_spread <= 0:
-        return float("inf")
+    if not varies(supply):
+        raise MeasurementError("the supply's charge does not vary, so the record is broken")
     return float(20 * np.log10(core_spread / supply_spread))
+
+
+def varies(charge):
+    """True when the spread is more than rounding of the mean, which a constant column leaves."""
+    return charge.std() > RESOLUTION * max(abs(charge.mean()), np.finfo(float).tiny)
 
 
 def trend_per_cycle(charge):

@@ -69,8 +69,10 @@ def tone_record(cycles=150, ready_at=10, delay=0.3e-9, core_charge=None, supply_
     table = {"time": time, "clk": clock(time), "vin": vin, "vsupply": np.full(time.size, VDD), "rail": np.full(time.size, RAIL)}
     table["ready"] = np.where(time >= ready_at * PERIOD + 1e-10, VDD, 0.0)
     table |= code_waveforms(time, captured)
-    core = np.ones(cycles) * 1e-12 if core_charge is None else core_charge
-    supply = np.ones(cycles) * 1e-12 if supply_charge is None else supply_charge
+    # Vary the default charges, since a constant record is refused
+    pattern = 1e-12 * (1 + 0.2 * np.cos(2 * np.pi * 0.37 * np.arange(cycles)))
+    core = pattern if core_charge is None else core_charge
+    supply = 1e-12 + (pattern - 1e-12) / 100 if supply_charge is None else supply_charge
     table["icore"] = pulses(time, core)
     table["isupply"] = pulses(time, supply)
     table |= slice_enables(time, np.full(cycles, 12) if counts is None else counts)

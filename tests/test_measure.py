@@ -89,6 +89,16 @@ def test_attenuation_refuses_unequal_records():
         attenuation_db(np.ones(10), np.ones(9))
 
 
+def test_attenuation_refuses_a_constant_supply_record():
+    core = np.random.default_rng(6).normal(1e-12, 0.3e-12, 128)
+    for level in (1.6e-12, 1.234567e-12, 0.0):
+        with pytest.raises(MeasurementError):
+            attenuation_db(core, np.full(128, level))
+    with pytest.raises(MeasurementError):
+        attenuation_db(np.full(128, 1.6e-12), core)
+    assert attenuation_db(core, 1.6e-12 + (core - core.mean()) * 1e-6) == pytest.approx(120.0, abs=1e-6)
+
+
 def test_trend_of_a_ramp():
     assert trend_per_cycle(1e-12 + 2e-15 * np.arange(128)) == pytest.approx(2e-15, rel=1e-9)
 
