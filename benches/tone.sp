@@ -7,7 +7,7 @@ rind-flash tone bench
 .include build/netlist/window.spice
 .include build/netlist/bias.spice
 .include build/netlist/clock.spice
-.include build/netlist/slice_ctrl_event.spice
+.include build/netlist/slice_ctrl.spice
 .include spice/converter.spice
 .include spice/rind_flash.spice
 
@@ -71,9 +71,9 @@ cready ready 0 10f
 * 2e-4: at tt it gave 28.54 dB of attenuation and 4.37 fC of supply spread against 28.45 dB and
 * 4.39 fC at 1e-4, where 1e-3 moves the per-cycle charges by 7 to 14 fC. KLU is about a seventh
 * faster than the default solver.
-* Keep trtol at its default of 7, with which these tolerances were chosen: the slice control's
-* XSPICE devices would make ngspice cut it to 1 and take twice the time points.
-.option klu reltol=1e-3 xtrtol=7
+* The slice control runs as its gate netlist on the kit's transistors, because its own supply
+* charge is part of the pin's.
+.option klu reltol=1e-3
 
 .control
 set wr_singlescale

@@ -14,9 +14,9 @@ rstrap rail_core rail 0.5
 xconverter rail vss clk_conv inp inn refp refn code0 code1 code2 code3 converter
 
 * window, clocks and slice control
-xwindow vdd vss clk_vdd rail_core refp ready lo hi window
+xwindow vdd vss clk_vdd rail_core refp outer lo hi window
 xclock vdd rail vss clk conv_en clk_conv clk_vdd clock
-xcontrol clk_vdd rst_n en lo hi s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 bleed_hold pd conv_en ready boost vdd vss slice_ctrl
+xcontrol clk_vdd rst_n en lo hi s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 bleed_hold pd conv_en ready boost outer vdd vss slice_ctrl
 
 * wire loads, estimated
 * The rail strap between sa_core and the converter, 400 um of stacked Metal3 to Metal5.
@@ -45,9 +45,9 @@ xwvbc vbc vss cparasitic c=40f
 xwvbn vbn vss cparasitic c=20f
 * Bleed gate line, 100 um
 xwbleed bleed vss cparasitic c=15f
-* Boost enable and the branch of ready that selects the window's thresholds, 200 um each
+* Boost enable and the window's threshold select, 200 um each
 xwboost boost vss cparasitic c=15f
-xwouter ready vss cparasitic c=15f
+xwouter outer vss cparasitic c=15f
 * Clock nets and pins
 xwclkin clk vss cparasitic c=30f
 xwclkv clk_vdd vss cparasitic c=40f

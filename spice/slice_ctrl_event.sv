@@ -13,19 +13,22 @@ module slice_ctrl_event (
   output logic        pd,
   output logic        conv_en,
   output logic        ready,
-  output logic        boost
+  output logic        boost,
+  output logic        outer
 );
 
   localparam real CLOCK_TO_OUTPUT = 0.3;
 
   logic [15:0] slice_on_gates;
-  logic        bleed_hold_gates, pd_gates, conv_en_gates, ready_gates, boost_gates;
+  logic        bleed_hold_gates, pd_gates, conv_en_gates, ready_gates, boost_gates,
+               outer_gates;
 
   // Synthesised gate netlist, cell functions from the kit's Liberty file
   slice_ctrl gates (
     .clk, .rst_n, .en, .lo, .hi,
     .slice_on(slice_on_gates), .bleed_hold(bleed_hold_gates), .pd(pd_gates),
-    .conv_en(conv_en_gates), .ready(ready_gates), .boost(boost_gates)
+    .conv_en(conv_en_gates), .ready(ready_gates), .boost(boost_gates),
+    .outer(outer_gates)
   );
 
   // Delay the outputs
@@ -37,5 +40,6 @@ module slice_ctrl_event (
   assign #(CLOCK_TO_OUTPUT) conv_en    = conv_en_gates;
   assign #(CLOCK_TO_OUTPUT) ready      = ready_gates;
   assign #(CLOCK_TO_OUTPUT) boost      = boost_gates;
+  assign #(CLOCK_TO_OUTPUT) outer      = outer_gates;
 
 endmodule

@@ -4,7 +4,7 @@ BUILD ?= build
 PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SLICE_CTRL_PORTS := clk rst_n en lo hi $(addprefix s,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15) \
-  bleed_hold pd conv_en ready boost vdd vss
+  bleed_hold pd conv_en ready boost outer vdd vss
 
 .PHONY: logic
 
