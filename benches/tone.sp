@@ -59,7 +59,7 @@ xrx2 rx2 clkrx code2 vrx vrx 0 sg13g2_dfrbpq_1
 xrx3 rx3 clkrx code3 vrx vrx 0 sg13g2_dfrbpq_1
 cready ready 0 10f
 
-.save v(clk) v(ready) v(sigp) v(sign) i(vsupply) @r.xdut.rstrap[i] v(vdd) v(xdut.rail) v(since)
+.save v(clk) v(ready) v(sigp) v(sign) i(vsupply) @r.xdut.rstrap[i] @r.xdut.rlogic[i] v(vdd) v(xdut.rail) v(since)
 .save v(code0) v(code1) v(code2) v(code3)
 .save v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.s6) v(xdut.s7) v(xdut.s8) v(xdut.s9) v(xdut.s10) v(xdut.s11) v(xdut.s12) v(xdut.s13) v(xdut.s14) v(xdut.s15)
 * Steps between clock edges are capped at 250 ps, fine enough for the tone and the charge records.
@@ -87,6 +87,7 @@ resume
 let vin = v(sigp) - v(sign)
 let isupply = -i(vsupply)
 let icore = @r.xdut.rstrap[i]
+let ilogic = @r.xdut.rlogic[i]
 let vsupply = v(vdd)
 let rail = v(xdut.rail)
 let s0 = v(xdut.s0)
@@ -105,7 +106,7 @@ let s12 = v(xdut.s12)
 let s13 = v(xdut.s13)
 let s14 = v(xdut.s14)
 let s15 = v(xdut.s15)
-wrdata tone.dat clk ready vin isupply icore vsupply rail code0 code1 code2 code3 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
+wrdata tone.dat clk ready vin isupply icore ilogic vsupply rail code0 code1 code2 code3 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 * report the simulator's time for the CPU budget
 * ngspice reports elapsed time only, so ps lists the CPU time of each ngspice run on the machine;
 * this run's line names its own deck.

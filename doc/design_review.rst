@@ -248,14 +248,12 @@ first reading.
      - high
      - The whole-IP benches run the synthesised gate netlist, with each cell's function from the
        kit's Liberty file, as an event model in Icarus Verilog through ngspice's d_cosim, with its
-       outputs driven rail to rail after 0.3 ns. Its supply current is not simulated: after ready
-       its inputs hold while the count holds, which the tone_count_steps row checks, and its
-       clocking repeats every cycle, so its charge is the same in every cycle and does not enter
-       the attenuation; the power row at tt leaves out its own draw (96 uW on the kit's
-       transistors). The event model takes about half the time a Newton iteration. Its XSPICE devices
-       make ngspice cut trtol from 7 to 1, which doubled the time points until the benches set
-       xtrtol=7, the default with which their tolerances were chosen.
-     - tone and wakeup rows; CPU times in the README
+       outputs driven rail to rail after 0.3 ns. The event model takes about half the time a
+       Newton iteration. Its XSPICE devices make ngspice cut trtol from 7 to 1, which doubled the
+       time points until the bench set xtrtol=7, the default with which its tolerances were
+       chosen. Only the wake-up bench keeps the event model, because none of its figures reads
+       the supply pin; the tone runs the slice control on the kit's transistors (row 25).
+     - wakeup rows; CPU times in the README
 
 The first cut's rail_rest row asked the rest point to lie inside the outer window with 5 mV of
 margin at 0.1, 3 and 8 slices of bleed. The revised loop uses the droop on purpose, so that at 0.1
@@ -268,3 +266,56 @@ starts with bleed current in hand each way. Their difference must be at least 2 
 that moves the rest point out of reach, a loop whose gain flattens the droop, or one whose droop
 is too steep fails one of the three, which is at least as strict as the first row against a late
 or missing ready and a hunting count. The ota_offset row holds the OTA's own offset sigma to 2 mV.
+
+Review of the schematic closed over corners
+-------------------------------------------
+
+The design that met every transistor row on the schematic was read again as netlists, RTL and
+waveforms, and its tone at tt was run with the slice control on the kit's transistors. The
+numbering follows on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The event model of the slice control draws nothing from vdd, so the attenuation and power
+       rows left out the logic's own charge. With the slice control on the kit's transistors the
+       tone at tt gave 15.0 dB instead of 37.8 dB: in the four cycles after ready the supply drew
+       70 to 190 fC more than later, while the timer ran the lockout as ready rose and the
+       window's taps moved with ready.
+     - high
+     - The slice control moves the window to its outer taps on the fourth in-window sample, locks
+       out 2 cycles while the gates settle, and raises ready as that lockout ends, so that no timer
+       or tap moves in a record while the count holds. The tone runs the slice control's gate
+       netlist on the kit's transistors at every corner, with a budget of 80 CPU minutes.
+     - attenuation and power rows on the tone; the Icarus test checks that no flop of the RTL or
+       the gate netlist toggles after ready while the samples stay in the window
+   * - 26
+     - One window decision fed the boost and converting flops directly. A decision within
+       microvolts of the lower inner threshold, still resolving at the capturing edge, could leave
+       on without boost or converting, which no term of the RTL left: the bleed held, the
+       converter stopped and the rail charging to vdd until en toggled. The same split between
+       step, up and down could step the count the wrong way.
+     - high
+     - lo and hi are registered once and every state change is decoded from the copies; any other
+       combination of the phase flops goes to SETTLE at the next edge. The register moves the end
+       of CHARGE a cycle later, and SETTLE grows to 12 cycles (row 27).
+     - Icarus test of the slice control on the RTL and the gate netlist: forced splits both ways,
+       an unknown lo at the end of CHARGE, its flop resolving each way, and lo and hi changing at
+       the capturing edge; a check that lo and hi each drive one flop; wakeup rows
+   * - 27
+     - CHARGE ends about two cycles after the rail crosses the lower inner threshold (three with
+       the registered decision), while 16 slices and the boost raise the rail by 45 to 140 mV a
+       cycle, so the rail overshoots to 1.1 to 1.25 V. No row moved with the 8-cycle SETTLE, but
+       with the registered decision the window still read the rail high for up to 6 cycles after
+       the bleed had drained it (ss_cold), and the wake-ups stepped the count the wrong way.
+     - low as found, medium with the register
+     - SETTLE is 12 cycles. A much shorter wake-up would need CHARGE to end earlier.
+     - wakeup rows at every corner; the wake-up of a held count of 16 at ff_hot (71 cycles, a
+       scratch run recorded in the design notes)

@@ -18,7 +18,7 @@ RAIL = 0.90
 CODE_READ = 0.75
 APERTURE_STEP = 1e-12
 APERTURE_MAX = 1e-9
-COLUMNS = ["clk", "ready", "vin", "isupply", "icore", "vsupply", "rail", "code0", "code1", "code2", "code3"] + SLICE_COLUMNS
+COLUMNS = ["clk", "ready", "vin", "isupply", "icore", "ilogic", "vsupply", "rail", "code0", "code1", "code2", "code3"] + SLICE_COLUMNS
 
 
 def codes_after_capture(table, edges, first, count, rail):
@@ -54,6 +54,7 @@ def measure(table, vrefp, vrefn, vdd):
     cycles = edges[first:first + SAMPLES + 1]
     supply = cycle_charge(time, table["isupply"], cycles)
     core = cycle_charge(time, table["icore"], cycles)
+    logic = cycle_charge(time, table["ilogic"], cycles)
     weights = hamming_weight(codes)
     start, stop = cycles[0], cycles[-1]
 
@@ -80,6 +81,9 @@ def measure(table, vrefp, vrefn, vdd):
         "count_at_ready": int(counts[0]),
         "count_steps": count_steps(counts),
         "supply_power_mw": average_power(time, table["vsupply"], table["isupply"], start, stop) * 1e3,
+        "logic_power_mw": average_power(time, table["vsupply"], table["ilogic"], start, stop) * 1e3,
+        "logic_wakeup_power_mw": average_power(time, table["vsupply"], table["ilogic"], edges[0], start) * 1e3,
+        "logic_charge_rms_fc": logic.std() * 1e15,
     }, codes
 
 

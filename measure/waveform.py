@@ -23,12 +23,12 @@ def read_table(path, needed):
     if len(lines) < 3:
         raise MeasurementError(f"{path}: no data")
     names = [name.lower() for name in lines[0]]
+    if any(len(line) != len(names) for line in lines[1:]):
+        raise MeasurementError(f"{path}: rows of unequal length")
     try:
         rows = np.array([[float(word) for word in line] for line in lines[1:]])
     except ValueError as error:
         raise MeasurementError(f"{path}: unreadable value ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names):
-        raise MeasurementError(f"{path}: rows of unequal length")
     if not np.all(np.isfinite(rows)):
         raise MeasurementError(f"{path}: a value is not finite")
     table = {name: rows[:, column] for column, name in enumerate(names)}

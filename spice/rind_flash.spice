@@ -16,7 +16,11 @@ xconverter rail vss clk_conv inp inn refp refn code0 code1 code2 code3 converter
 * window, clocks and slice control
 xwindow vdd vss clk_vdd rail_core refp outer lo hi window
 xclock vdd rail vss clk conv_en clk_conv clk_vdd clock
-xcontrol clk_vdd rst_n en lo hi s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 bleed_hold pd conv_en ready boost outer vdd vss slice_ctrl
+xcontrol clk_vdd rst_n en lo hi s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 bleed_hold pd conv_en ready boost outer vdd_logic vss slice_ctrl
+
+* supply strap of the slice control
+* Kept as a plain resistor, as the rail strap is, so that the benches can read the logic's own current.
+rlogic vdd vdd_logic 0.2
 
 * wire loads, estimated
 * The rail strap between sa_core and the converter, 400 um of stacked Metal3 to Metal5.

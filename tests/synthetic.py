@@ -54,7 +54,7 @@ def slice_enables(time, counts_by_edge):
     return {f"s{k}": np.where(k < count, VDD, 0.0) for k in range(16)}
 
 
-def tone_record(cycles=150, ready_at=10, delay=0.3e-9, core_charge=None, supply_charge=None, invert=False, slip=0, counts=None):
+def tone_record(cycles=150, ready_at=10, delay=0.3e-9, core_charge=None, supply_charge=None, logic_charge=None, invert=False, slip=0, counts=None):
     """A tone bench record from an ideal quantizer that samples delay after each rising edge.
 
     The code of the sample at edge n appears after edge n + 1 + slip. Per-cycle charges are drawn
@@ -75,6 +75,7 @@ def tone_record(cycles=150, ready_at=10, delay=0.3e-9, core_charge=None, supply_
     supply = 1e-12 + (pattern - 1e-12) / 100 if supply_charge is None else supply_charge
     table["icore"] = pulses(time, core)
     table["isupply"] = pulses(time, supply)
+    table["ilogic"] = pulses(time, np.full(cycles, 0.1e-12) if logic_charge is None else logic_charge)
     table |= slice_enables(time, np.full(cycles, 12) if counts is None else counts)
     return table, samples
 

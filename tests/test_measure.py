@@ -204,6 +204,18 @@ def test_tone_record_of_an_ideal_converter():
     assert figures["supply_power_mw"] == pytest.approx(1.2 * 2e-12 / syn.PERIOD * 1e3, rel=0.01)
 
 
+def test_tone_logic_draw_before_and_after_ready():
+    # The logic draws 0.3 pC a cycle until the first edge with ready high, the record's first, and
+    # 0.1 pC with a known spread after it
+    logic = np.full(150, 0.3e-12)
+    logic[11:] = 0.1e-12 + 5e-15 * np.where(np.arange(139) % 2, 1, -1)
+    table, _ = syn.tone_record(logic_charge=logic)
+    figures, _ = tone.measure(table, syn.VREFP, syn.VREFN, syn.VDD)
+    assert figures["logic_power_mw"] == pytest.approx(1.2 * 0.1e-12 / syn.PERIOD * 1e3, rel=0.01)
+    assert figures["logic_wakeup_power_mw"] == pytest.approx(1.2 * 0.3e-12 / syn.PERIOD * 1e3, rel=0.01)
+    assert figures["logic_charge_rms_fc"] == pytest.approx(5.0, rel=1e-3)
+
+
 def test_tone_cannot_tell_inverted_codes_one_cycle_late():
     # At 63/128 of the clock an inverted sample of the previous cycle equals the true sample
     # 1/126 of a tone period later, so the tone alone accepts it with a later aperture. The
@@ -246,9 +258,11 @@ def test_tone_record_too_short_fails():
 
 # Files
 
-@pytest.mark.parametrize("name", ["garbled.dat", "missing_column.dat", "short_row.dat", "time_backwards.dat", "absent.dat"])
-def test_broken_files_are_refused(name):
-    with pytest.raises(MeasurementError):
+@pytest.mark.parametrize("name, fault", [("garbled.dat", "unreadable value"), ("missing_column.dat", "missing icore"),
+                                         ("short_row.dat", "rows of unequal length"), ("time_backwards.dat", "time does not rise"),
+                                         ("absent.dat", "no such file")])
+def test_broken_files_are_refused(name, fault):
+    with pytest.raises(MeasurementError, match=fault):
         read_table(CASES / name, tone.COLUMNS)
 
 

@@ -1,12 +1,4 @@
-// Slice control bench, for the RTL and for the gate netlist
-//
-// The same bench compiles against rtl/slice_ctrl.sv, or with GATES defined against
-// build/logic/slice_ctrl.v and the kit's cell models. tests/test_slice_ctrl.py runs both; for the
-// gate netlist it writes slice_ctrl_flops.svh, which lists the Q pins of every flop in the
-// netlist and names the Q nets of the flops that hold on, boost and converting. Nothing analog is
-// modelled: the window's decisions lo and hi are written by each
-// case, and change just after a falling edge of clk, where the window samples the rail, unless a
-// case moves them to the rising edge. Each edge is observed 1 ns after it.
+// Slice control test
 
 `timescale 1ns/1ps
 
@@ -21,6 +13,10 @@
 `define LO_Q dut.lo_q
 `endif
 
+// The same bench compiles against the RTL, or with GATES defined against the gate netlist and the
+// kit's cell models; for the gates, tests/test_slice_ctrl.py writes slice_ctrl_flops.svh with the
+// flops' Q pins. The window's decisions change 0.1 ns after the falling edge of clk unless a case
+// moves them to the rising edge, and each edge is observed 1 ns after it.
 module slice_ctrl_tb;
 
   localparam real PERIOD = 5.0;

@@ -164,32 +164,43 @@ weight of the code. The testbenches load the code with flip-flops on a separate 
 After reset the slice count is 12. When en rises, the slice control synchronises it in two cycles
 and starts the bias (BIAS, 12 cycles). In CHARGE it turns on all 16 slices and a boost PMOS of
 about 1 mA, with the converter clock stopped and the bleed held off, until the window no longer
-reads low. It then reloads the held count and starts the converter, and SETTLE waits a fixed 8
+reads low. It then reloads the held count and starts the converter, and SETTLE waits a fixed 12
 cycles, in which no sample steps the count or counts towards ready. In TRACK the count steps by +2
 on a sample below the window and by -1 on one above it. Before ready each step is followed by 6
-cycles of lockout, long enough for the rail to enter the inner window after a +2 step at ss_cold,
-and ready rises after 4 consecutive samples inside the window. Ready starts a lockout of 4
-cycles, while the window's preamp gates move from the inner to the outer taps. After ready
-each step is followed by 8 cycles of lockout, and the count changes only on a sample outside the
-window. When en falls, ready falls with the bias, the rail is discharged and the count is held for
-the next wake-up.
+cycles of lockout, long enough for the rail to enter the inner window after a +2 step at ss_cold.
+On the fourth consecutive sample inside the window the slice control moves the window's preamp
+gates from the inner to the outer taps (output outer), locks out 2 cycles while they settle, and
+raises ready as that lockout ends. After ready each step is followed by 8 cycles of lockout, and
+the count changes only on a sample outside the window. When en falls, ready falls with the bias,
+the rail is discharged and the count is held for the next wake-up.
 
 | Phase | Cycles |
 |---|---|
 | synchroniser | 2 |
 | BIAS | 12 |
-| CHARGE, N low samples | N + 1 |
-| SETTLE | 8 |
+| CHARGE, N low samples | N + 2 |
+| SETTLE | 12 |
 | each step before ready | 7 |
-| in-window samples for ready | 4 |
+| in-window samples for the outer taps | 4 |
+| outer taps to ready | 2 |
 
 The window samples the rail at the falling edge of clk, where the rail has recovered from the
-converter's burst, and the slice control registers the decision at the next rising edge. Before
-ready the window uses inner thresholds of 0.897 V and 0.913 V, and from ready on the outer
-thresholds of 0.889 V and 0.921 V. The rail's rest point rises with the bleed current, because the
-bleed loop has a low DC gain on purpose, so the inner window corresponds to about 2 to 6 slices of
-bleed current. Every record therefore starts with bleed current in hand both ways, and a load
-change of about 2 slices either way is absorbed before the count moves.
+converter's burst, and the slice control registers each decision once, at the next rising edge.
+Every change of phase, step and count of in-window samples is decoded from those registered
+copies, one cycle later, so a decision that is still resolving at the capturing edge is read the
+same way by every flop. A combination of the phase flops outside the four phases, which only an
+upset can leave, goes to SETTLE at the next edge. Before ready the window uses inner thresholds of
+0.897 V and 0.913 V, and from the outer output on the outer thresholds of 0.889 V and 0.921 V. The
+rail's rest point rises with the bleed current, because the bleed loop has a low DC gain on
+purpose, so the inner window corresponds to about 2 to 6 slices of bleed current. Every record
+therefore starts with bleed current in hand both ways, and a load change of about 2 slices either
+way is absorbed before the count moves.
+
+From ready on, while the count holds, no timer runs and no tap moves, so the slice control draws
+the same charge from vdd in every cycle. SETTLE is long because of the window, not the rail: CHARGE
+ends about three cycles after the rail crosses 0.897 V (the preamp lags the ramp by a cycle, and the
+decision is registered), the rail overshoots to about 1.1 V (1.25 V at ff_hot), and after the bleed
+has drained it the window still reads the rail high for up to about 6 cycles at ss_cold.
 
 ## Blocks
 
