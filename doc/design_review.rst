@@ -200,17 +200,18 @@ first reading.
        load and power-down from ready, so that no corner simulates idle cycles. The wake-up runs at
        reltol 1e-3, which gave the same figures as a run at 5e-4; the tone runs its wake-up at 1e-3
        and its record at 2e-4 with KLU, which gave the attenuation at tt within 0.1 dB of a run at
-       1e-4. A window seed takes four bisections in one run (about 20 s). The slice control acts
-       in the whole-IP benches as an event model of its gate netlist (row 24). The tone still
-       takes 71 to 75 minutes beside other runs, so the budget stays open in signoff/pending.
-     - CPU times in the README; CI's log of cores and wall time
+       1e-4. A window seed takes four bisections in one run (about 20 s). The wake-up bench runs
+       the slice control as an event model of its gate netlist (row 24), and the tone runs it on
+       the kit's transistors (row 25), within 49 to 54 CPU minutes against a budget of 80.
+     - CPU times in the README; CI's log of cores, wall time and CPU time
    * - 19
      - A held count that no longer fits (a held 16 at ff_hot once the load has gone) rests the rail
        above the window, SETTLE waits its 32 cycles, and TRACK steps down once every 9 cycles: 77 to
        95 cycles.
      - high
-     - SETTLE is a fixed 8 cycles and the lockout before ready is 6 cycles (4 at first, which let
-       the count step twice at ss_cold before the rail reached the inner window).
+     - SETTLE is fixed (8 cycles at first, 12 since row 27) and the lockout before ready is 6
+       cycles (4 at first, which let the count step twice at ss_cold before the rail reached the
+       inner window). A held 16 at ff_hot takes 71 cycles.
      - second wake-up of the wakeup bench, which follows a load that raised the count and ended at
        power-down
    * - 20

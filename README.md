@@ -24,7 +24,7 @@ to a data converter.
   +-------v--------+--+   slice_on[15:0]   +-------------+  lo, hi  +--------+
   | sa_core: 16 slices|<-------------------| slice_ctrl  |<---------| window |<- rail, refp
   | bleed, OTA, Crail,|  bleed_hold, pd,   |  (logic)    |--------->| inner/ |
-  | boost             |  boost             +-------------+  ready   | outer  |
+  | boost             |  boost             +-------------+  outer   | outer  |
   +--------^----------+                          |                  +--------+
            | vbp, vbc, vbn                       +--> ready, conv_en
        +---+--+
@@ -36,17 +36,19 @@ to a data converter.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function: largest code error | 1 LSB | 1 LSB (aperture 0.82 ns) | 1 LSB (aperture 0.90 ns) | 1 LSB (aperture 0.66 ns) |
-| sndr | 21 dB or more | 24.7 dB | 24.6 dB | 24.6 dB |
-| attenuation | 26 dB or more (stretch 32 dB) | 37.8 dB | 37.4 dB | 39.1 dB |
-| rail: largest distance from 0.90 V in the record | 30 mV | 14.3 mV (dip 5.2 mV, rest +8.5 mV) | 11.3 mV (dip 3.5 mV, rest +5.1 mV) | 15.8 mV (dip 7.2 mV, rest +10.0 mV) |
-| count steps in the record | 0 | 0 (count 14) | 0 (count 16) | 0 (count 12) |
-| power | 3.0 mW | 1.93 mW, without the logic's own 0.10 mW | | |
-| correlation (stretch) | 0.1 | 0.074 (shuffled 95th percentile 0.172) | 0.110, missed (shuffled 95th percentile 0.178) | 0.179, missed (shuffled 95th percentile 0.176) |
-| wakeup, larger of two wake-ups | 80 cycles | 45 cycles | 54 cycles | 43 cycles |
+| function: largest code error | 1 LSB | 1 LSB (aperture 0.82 ns) | 1 LSB (aperture 0.90 ns) | 1 LSB (aperture 0.74 ns) |
+| sndr | 21 dB or more | 24.7 dB | 24.5 dB | 24.6 dB |
+| attenuation | 26 dB or more (stretch 32 dB) | 32.9 dB | 38.0 dB | 38.2 dB |
+| rail: largest distance from 0.90 V in the record | 30 mV | 6.0 mV (dip 4.8 mV, rest -0.7 mV) | 11.5 mV (dip 3.3 mV, rest +5.0 mV) | 15.6 mV (dip 6.9 mV, rest +9.8 mV) |
+| count steps in the record | 0 | 0 (count 12) | 0 (count 16) | 0 (count 12) |
+| power | 3.0 mW | 1.86 mW, of which the slice control 0.109 mW | | |
+| slice control's own draw, from the first clock edge to ready, and in the record | | 0.132 mW, 0.109 mW | 0.115 mW, 0.095 mW | 0.179 mW, 0.144 mW |
+| slice control's per-cycle charge in the record, RMS about its mean | | 0.39 fC | 0.35 fC | 0.73 fC |
+| correlation (stretch) | 0.1 | 0.019 (shuffled 95th percentile 0.176) | 0.116, missed (shuffled 95th percentile 0.168) | 0.078 (shuffled 95th percentile 0.167) |
+| wakeup, larger of two wake-ups | 80 cycles | 52 cycles | 60 cycles | 50 cycles |
 | settled code of both wake-ups against the ideal code | 0 LSB | 0 | 0 | 0 |
 | count stepped by the load, and reloaded at SETTLE | 1 or more, 0 error | 12 to 14, 14 | 14 to 16, 16 | 11 to 13, 13 |
-| rail through the load after ready | 30 mV | 21.8 mV | 22.3 mV | 23.7 mV |
+| rail through the load after ready | 30 mV | 24.2 mV | 24.9 mV | 25.3 mV |
 | offset_sigma, 30 seeds | 8 mV | 5.27 mV | 5.03 mV | 6.75 mV |
 | phase_margin, lowest of 0.1, 3 and 8 slices of bleed | 45 degrees (50 on the schematic) | 83.4 | 88.2 | 78.1 |
 | OTA offset at the rail (rest point at 4 slices), sigma of 30 seeds | 2 mV | 1.51 mV | 1.47 mV | 1.66 mV |
@@ -57,14 +59,24 @@ to a data converter.
 | window thresholds, worst distance from nominal over 30 seeds | 3 mV | 1.66 mV | 1.73 mV | 2.40 mV |
 
 Every figure above comes from the schematic, in the run of `.ci/run` in a clean clone of commit
-7369094 with an empty HOME (eight cores, wall time 40 min 3 s), which ended SIGNOFF OPEN with
-only listed items open. The run of commit 7daf12a, before the lockout as ready rises, gave the
-same figures, except that the second wake-up at ff_hot stepped the count from 12 to 11 on the
-first sample after ready (see Operation). The whole-IP benches run the slice control as an event model of its gate
-netlist (see Blocks). The comparator's offsets come from the same run; the comparator has not
-changed since commit f9bca70, whose run gave the same figures. The correlation is a stretch row,
-which gates nothing: at ss_cold and ff_hot it is above 0.1, and at ff_hot just above the 95th
-percentile of the same record with its codes shuffled, so over 128 cycles it is at the edge of
+fb67371 with an empty HOME (eight cores, wall time 53 min 32 s, 256.7 CPU minutes), which ended
+SIGNOFF OPEN with only listed items open. The tone runs the slice control on the kit's
+transistors, so its attenuation and power count the logic's own charge, and the wake-up bench runs
+it as an event model (see Blocks). The offset, window, loop and start-up benches simulate blocks
+that did not change, and gave the same figures as the CI run of commit 7369094.
+
+The attenuation at tt is lower than before because the tone's wake-up now reaches ready at a
+count of 12, with the rail resting 0.7 mV below 0.90 V and about 2 slices of bleed current in
+hand, where the design before the registered decisions reached 14 and rested 8.5 mV above. A
+scratch run of this tone with the registered decisions and an 8-cycle SETTLE also reached 14 at
+tt and gave 38.0 dB, so the figure depends on where inside the inner window the count lands,
+and 32.9 dB is the lower end of that range at tt. In the first cycles of the record the supply
+charge differs from the record's median by at most 8 fC at any corner (by 70 to 190 fC when the
+lockout ran after ready), and the slice control's own per-cycle charge varies by 0.4 to 0.7 fC
+RMS.
+
+The correlation is a stretch row, which gates nothing: at ss_cold it is above 0.1, and below
+the 95th percentile of the same record with its codes shuffled, so over 128 cycles it is within
 what chance gives. The loop bench also runs seeds 11 to 30 for the OTA's offset row: in three of
 them at ss_cold (seeds 26, 28 and 30) the bleed at the upper inner threshold is 7.01 to 7.15
 slices, above the 7 slices that the row asks of its 10 seeds, so a record there could start with
@@ -76,27 +88,32 @@ prints.
 ## Wake-up budget
 
 The wake-up bench at each corner, first wake-up after reset and second wake-up with the count that
-its load stepped, in cycles (schematic, the CI run named under Results):
+its load stepped, in cycles (schematic, the CI run named under Results, phases read from its
+waveforms):
 
 | Phase | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | synchroniser and BIAS, to the start of CHARGE | 13, 13 | 13, 13 | 13, 13 |
-| CHARGE with 16 slices and the boost | 13, 11 | 19, 14 | 9, 9 |
-| SETTLE and TRACK to ready | 12, 19 | 20, 19 | 19, 19 |
-| count steps before ready | 0, 1 | 1, 1 | 1, 1 |
-| count reloaded, count at ready | 12 to 12, 14 to 13 | 12 to 14, 16 to 15 | 12 to 11, 13 to 12 |
-| wake-up figure (enable to the first valid code) | 40, 45 | 54, 48 | 43, 43 |
+| CHARGE with 16 slices and the boost | 13, 11 | 19, 14 | 9, 8 |
+| SETTLE and TRACK to ready | 18, 25 | 25, 18 | 25, 25 |
+| count steps before ready | 0, 1 | 1, 0 | 1, 1 |
+| count reloaded, count at ready | 12 to 12, 14 to 13 | 12 to 14, 16 to 16 | 12 to 11, 13 to 12 |
+| wake-up figure (enable to the first valid code) | 47, 52 | 60, 48 | 50, 49 |
 
-At ss_cold a count of 14 rests about 5 mV inside the lower inner threshold, so the count at ready
-there depends on the path: the wake-up bench, with a DC input, reaches ready at 14, and the tone
-bench, with its tone, at 16 (ready after 60 cycles). The lockout of 6 cycles after each step before
-ready lets the rail enter the inner window after a +2 step before the next sample can step again.
+SETTLE and TRACK take 18 cycles without a step (12 of SETTLE, 4 in-window samples and 2 while the
+window moves to its outer taps) and 7 more for each step. A count of 16 held into a wake-up at
+ff_hot, the slowest case, steps down four times and takes 71 cycles (a scratch run of the wake-up
+bench on a copy whose reset count is 16). At ss_cold a count of 14 rests about 5 mV inside the
+lower inner threshold, so the count at ready there depends on the path: the wake-up bench, with a
+DC input, reaches ready at 14, and the tone bench, with its tone, at 16 (ready after 67 cycles).
 
 The window's divider has no compensation caps: in a run of the window alone through the wake-up's
 ramp to 0.96 V and back to 0.885 V, its gates were within 0.02 mV of their taps 55 ns after the
 ramp at every corner, so CHARGE ends and ready is confirmed on the rail itself. With the first
 divider the gates read the rail 13 mV high at that point at ss_cold (18 mV 5 ns after the ramp),
-and ready was once confirmed with the rail at 0.883 V (see `doc/design_notes.md`).
+and ready was once confirmed with the rail at 0.883 V (see `doc/design_notes.md`). After the
+larger CHARGE overshoot of the whole IP (1.08 to 1.25 V), the window's decisions stay high for 3
+to 6 cycles after the rail has come back, which sets the length of SETTLE.
 
 ## Rail budget
 
@@ -105,9 +122,9 @@ held through the record, and the rail's mean at the window's sampling instants.
 
 | Term | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dip below the sampled rail | 5.2 mV | 3.5 mV | 7.2 mV |
-| rest of the sampled rail from 0.90 V | +8.5 mV | +5.1 mV | +10.0 mV |
-| largest distance from 0.90 V in the record | 14.3 mV | 11.3 mV | 15.8 mV |
+| dip below the sampled rail | 4.8 mV | 3.3 mV | 6.9 mV |
+| rest of the sampled rail from 0.90 V | -0.7 mV | +5.0 mV | +9.8 mV |
+| largest distance from 0.90 V in the record | 6.0 mV | 11.5 mV | 15.6 mV |
 | lowest rail with the rail resting at the lower outer threshold: 0.889 V less 3 sigma of the window (1.8, 1.7 and 2.0 mV) and the dip | 0.882 V | 0.884 V | 0.880 V |
 
 The dip stays below 15 mV at every corner, so the lower thresholds stay at 0.889 V (outer) and
@@ -125,7 +142,7 @@ Run the tone at the typical corner, which prints its figures:
 make tone
 ```
 
-Run the tests of the measurements:
+Run the tests of the measurements and the Icarus test of the slice control:
 
 ```
 make test
@@ -223,21 +240,32 @@ small one-off scripts that placed each device, its labels and its sizing note, a
 not kept. The levels above them are
 SPICE with estimated wire loads (the kit's `cparasitic`). The slice control is synthesised with
 Yosys to the kit's standard cells, and `syn/json_to_spice.py` writes its gate netlist as a SPICE
-subcircuit of the kit's cells (1,324 transistors). The whole-IP benches run that same gate
-netlist as an event model instead: Yosys flattens it with each cell's function from the kit's
-Liberty file, Icarus Verilog compiles it with `spice/slice_ctrl_event.sv`, which delays each
+subcircuit of the kit's cells (1,442 transistors, 28 of them flip-flops of 32 transistors). The
+tone runs that subcircuit on the kit's transistors, because the logic draws from the supply pin
+whose charge the attenuation and power rows read. Its supply comes through its own strap
+(`rlogic`, 0.2 ohm, as the rail strap is kept for the converter), so that the tone also prints
+the logic's own draw. The wake-up bench, none of whose figures reads the supply pin, runs the same
+gate netlist as an event model instead: Yosys flattens it with each cell's function from the
+kit's Liberty file, Icarus Verilog compiles it with `spice/slice_ctrl_event.sv`, which delays each
 output by 0.3 ns, and ngspice's d_cosim runs it between bridges at half the supply
-(`spice/slice_ctrl_event.spice.in`). The logic's own supply current is therefore not in these
-benches: after ready its inputs hold while the count holds, so it draws the same charge in every
-cycle and does not enter the attenuation, and the power row leaves out its draw, about
-0.10 mW at tt (96 uW after ready, from a scratch run of the gate netlist alone on the kit's
-transistors).
+(`spice/slice_ctrl_event.spice.in`).
+
+`tests/logic/slice_ctrl_tb.sv` tests the slice control in Icarus Verilog, on the RTL and on the
+gate netlist with the kit's cell models (`make test` runs it). It checks a wake-up from reset and
+that no flip-flop toggles after ready while the samples stay in the window, forces the two splits
+of the phase flops at the end of CHARGE, drives an unknown lo across the edge that ends CHARGE
+(with its flop also forced to resolve each way), and changes lo and hi at the capturing edge in
+TRACK. A further check reads the gate netlist and requires that lo and hi each drive the D pin of
+exactly one flip-flop. On the gate netlist the unknown lo is a listed miss: the cell models carry
+the unknown into the timer, whose two real outcomes (ready one edge apart) they cannot merge, so
+outer and ready stay unknown until en falls. The RTL passes that case, and the gate netlist passes
+it when the lo flop resolves either way.
 
 ## Testbenches
 
 | Bench | Deck | What it does |
 |---|---|---|
-| tone | `benches/tone.sp` | whole IP, reset, wake-up, 128 cycles of a 98.4375 MHz tone at -1 dBFS after ready |
+| tone | `benches/tone.sp` | whole IP with the slice control on the kit's transistors, reset, wake-up, 128 cycles of a 98.4375 MHz tone at -1 dBFS after ready |
 | wakeup | `benches/wakeup.sp` | whole IP, wake-up with a DC input in the middle of code 12, a rail load that rises after ready until the count steps up and then holds, power-down with the load removed, and a second wake-up with the stepped count |
 | offset | `benches/offset.sp` | one comparator at tap 1 with a slow input staircase, run over 30 mismatch seeds |
 | window | `benches/window.sp` | the four window thresholds, each found by bisection on a static rail inside one run, over 30 mismatch seeds |
@@ -260,12 +288,10 @@ tt were the same at reltol 5e-4 in runs of an earlier version of the circuit. Bo
 their load, power-down and end from ready with bench integrators, so that no corner simulates idle
 cycles.
 
-Both benches set `.option xtrtol=7`. Any XSPICE device in a deck, here the slice control's bridges
-and d_cosim, makes ngspice cut trtol from 7 to 1 for the whole run (its log says "Reducing trtol to
-1 for xspice 'A' devices"), and `.option trtol` does not undo it. At trtol 1 the tone's record took
-74 time points a nanosecond; at 7, the value with which the tolerances above were chosen, it takes
-36.5 at tt. Larger values were tried and not kept: at xtrtol 10 and 14 the tone at tt stopped on
-"timestep too small" at 162 and 146 ns.
+The wake-up bench sets `.option xtrtol=7`. Any XSPICE device in a deck, here the slice control's
+bridges and d_cosim, makes ngspice cut trtol from 7 to 1 for the whole run (its log says "Reducing
+trtol to 1 for xspice 'A' devices"), and `.option trtol` does not undo it. The tone has no XSPICE
+device and keeps the default of 7, with which its tolerances were chosen.
 
 At its end each whole-IP bench prints ngspice's elapsed time and, from `ps`, the CPU time of every
 ngspice run on the machine; its own line names its deck. CPU time on one ngspice thread on this
@@ -273,21 +299,20 @@ machine of eight cores:
 
 | Bench | CPU time |
 |---|---|
-| tone, whole IP | 38.9, 38.9 and 36.1 min at tt, ss_cold and ff_hot in the CI run named under Results, beside the wake-ups and the mismatch runs; 40.8, 41.0 and 38.2 min in the CI run of commit 7daf12a, with the same deck and circuit; 37.9 min at tt (elapsed time at 99% CPU) in a run of the same deck that shared the machine with up to eight other ngspice runs, and ran alone for some minutes |
-| wakeup, whole IP | 15.4, 17.4 and 15.3 min at tt, ss_cold and ff_hot in the CI run named under Results; 17.2, 19.0 and 16.4 min in that of commit 7daf12a |
+| tone, whole IP with the slice control on the kit's transistors | 50.5, 53.2 and 49.4 min at tt, ss_cold and ff_hot in the CI run named under Results, beside the wake-ups and the mismatch runs; 59.1, 59.9 and 56.9 min in scratch runs of the registered decisions with an 8-cycle SETTLE, beside up to six other ngspice runs |
+| wakeup, whole IP with the slice control as an event model | 10.7, 11.2 and 10.7 min at tt, ss_cold and ff_hot in the CI run named under Results |
 | offset, one seed | 17 s |
 | window, one seed of four thresholds | about 20 s |
 | loop | 5 s |
 | startup, three cases | about 30 s |
 
-The tone meets the budget of 40 CPU minutes in the CI run named under Results by about a minute,
-and missed it by about a minute at tt and ss_cold in the run before it, with the same deck and
-circuit. The margin lies within the spread between runs, so the budget stays listed in
-`signoff/pending`. Device evaluation takes 91% of its time; with
-the slice control as an event model a Newton iteration takes half the time it takes with the
-slice control's kit-cell transistors (16.6 against 33.4 ms in the first 60 ns of the tone at
-tt). CI prints its own wall time at its end: 40 minutes 3 seconds on eight cores for
-commit 7369094.
+The budgets are 80 CPU minutes for the tone and 40 for the wake-up at every corner. The tone has
+2,631 transistors, of which the slice control's kit cells are 1,442, and device evaluation takes
+about 91% of its time. A leaner gate netlist was sought and not found: the 28 flip-flops are 896
+of the slice control's transistors, and the best synthesis script saved 1.8% (see
+`doc/design_notes.md`). CI prints nproc, its wall time and its total CPU time at its end: 53
+minutes 32 seconds and 256.7 CPU minutes on eight cores for commit fb67371. A machine with two
+cores would take about 128 minutes of wall time for the same work, past CI's limit of 120.
 
 ## Open items
 
