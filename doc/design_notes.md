@@ -73,7 +73,7 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | 1,350 transistors with the default ABC script, swinging by about 30 between small RTL changes | Delay-oriented mapping | An area script for ABC and the +2/-1 shift written in the thermometer's own order (1,310 transistors) |
 | ready stayed high for one cycle while pd discharged the rail at power-down | pd came straight from the synchroniser, while ready was cleared one edge later | ready is gated by the synchronised enable, so it falls with pd |
 | A change to the RTL did not reach the event model in an incremental build, so a wake-up run simulated the old logic | `slice_ctrl.v`, written by the same Yosys run as `slice_ctrl.json`, had a rule without a recipe, so make kept its old time and did not rebuild the flattened netlist | One grouped rule writes both files |
-| The tone at tt gave 15.0 dB of attenuation with the slice control on the kit's transistors, against 37.8 dB with its event model, and its supply drew 70 to 190 fC more in the four cycles after ready than in the later ones (a run of the design before the registered decisions) | The event model draws nothing from vdd, so the logic's charge had been left out. In the first cycles of the record the timer ran the 4-cycle lockout as ready rose, and the window's tap switch, driven by ready, moved its preamp gates | The slice control moves the taps through its own output outer on the fourth in-window sample, locks out 2 cycles and raises ready as that lockout ends, so the timer holds and no tap moves from ready on; the tone runs the gate netlist on the kit's transistors at every corner. In CI of commit fb67371 the first cycles of the record differ from the median by at most 8 fC at any corner, the logic's own per-cycle charge varies by 0.35 to 0.73 fC RMS, and the attenuation is 32.9, 38.0 and 38.2 dB at tt, ss_cold and ff_hot |
+| The tone at tt gave 15.0 dB of attenuation with the slice control on the kit's transistors, against 37.8 dB with its event model, and its supply drew 70 to 190 fC more in the four cycles after ready than in the later ones (a run of the design before the registered decisions) | The event model draws nothing from vdd, so the logic's charge had been left out. In the first cycles of the record the timer ran the 4-cycle lockout as ready rose, and the window's tap switch, driven by ready, moved its preamp gates. Both were found by reading the RTL and the top level; their shares of the extra charge were not separated by simulation | The slice control moves the taps through its own output outer on the fourth in-window sample, locks out 2 cycles and raises ready as that lockout ends, so the timer holds and no tap moves from ready on; the tone runs the gate netlist on the kit's transistors at every corner. In CI of commit fb67371 the first cycles of the record differ from the median by at most 8 fC at any corner, the logic's own per-cycle charge varies by 0.35 to 0.73 fC RMS, and the attenuation is 32.9, 38.0 and 38.2 dB at tt, ss_cold and ff_hot |
 | One window decision fed the boost and converting flops with no register of its own, and the same held for step, up and down in TRACK | A decision still resolving at the capturing edge (0.83 V of 1.14 V in a window run at ss_cold) can be read low by one flop and not low by the other, which leaves on without boost or converting: the bleed held, the converter stopped and the rail charging towards vdd until en toggles. No term of the RTL left that state, and the event model, which reads lo at exactly vdd/2 with no cell delays, could not show it | lo and hi are registered once and every state change is decoded from the copies; a phase-flop combination outside the four phases goes to SETTLE at the next edge. The Icarus test of the slice control forces both splits and an unknown lo, on the RTL and on the gate netlist, and checks that lo and hi each drive the D pin of one flop |
 | The Icarus test found a state with outer high and ready low that in-window samples never left | The in-window count ran only while outer was low, so once outer was up only an out-of-window sample (a step) or en could end the state. Only an upset reaches it | The count runs while ready is low instead, so such a state wraps through a lockout into ready |
 | In the first wake-up runs with the registered decision the count stepped the wrong way after SETTLE: 12 to 11 at tt, and 12 to 11, 13 and 15 at ss_cold (70 cycles) | CHARGE now ends about three cycles after the rail crosses the lower inner threshold (the window's preamp lags the ramp by a cycle, and the decision is registered), so the rail overshoots to 1.14 V at tt, 1.08 V at ss_cold and 1.25 V at ff_hot. After the bleed has drained the overshoot, the window keeps reading hi for about 4 cycles at tt, 3 at ff_hot and 6 at ss_cold (hi with the rail at 0.887 V, then two in-window reads at 0.889 V), and the register moved the first counted sample a cycle earlier. Seen in scratch wake-up runs that saved the window's outputs | SETTLE lasts 12 cycles. The wake-ups then reach ready at the counts of the design before the register (12, 14 and 11 at tt, ss_cold and ff_hot) in 52, 60 and 50 cycles, and a count of 16 held into a wake-up at ff_hot takes 71 cycles (scratch `signoff sim` runs of the wake-up bench; the held 16 from a copy whose reset count is 16) |
