@@ -218,6 +218,26 @@ module slice_ctrl_tb;
     release `CONVERTING_Q;
   endtask
 
+  // Force one split at the end of CHARGE and check the way out
+  task automatic split_case(input string name, input logic boost_value,
+                            input logic converting_value, input int outer_edge);
+    begin_case(name);
+    power_down();
+    force_edge = CONVERT;
+    force_boost = boost_value;
+    force_converting = converting_value;
+    wake(0, 1'b0);
+    force_edge = -1;
+    $display("  edge %0d (forced): %s", CONVERT, rec_text[CONVERT]);
+    $display("  edge %0d: %s", CONVERT + 1, rec_text[CONVERT + 1]);
+    check(rec_bits[CONVERT] === {1'b1, boost_value, converting_value},
+          {"the split did not take: ", rec_text[CONVERT]});
+    check(rec_phase[CONVERT + 1] == CONV,
+          $sformatf("edge after the split is %s", phase_name(rec_phase[CONVERT + 1])));
+    check_wake(CONVERT + 1, CONVERT, outer_edge, outer_edge, RESET_COUNT);
+    end_case();
+  endtask
+
   // Wake up from OFF
   // lo is high through BIAS and CHARGE (the rail is discharged) and reads 0 from edge LO_LOW on;
   // with overshoot the rail is above the window for the first 5 samples after CHARGE.
@@ -415,37 +435,8 @@ module slice_ctrl_tb;
     // The split replaces the state that the edge ending CHARGE (CONVERT) set; the next edge must
     // leave for SETTLE. With on=1, boost=0 and converting=0, SETTLE starts an edge later than in
     // case 1; with on=1, boost=1 and converting=1, the split edge already counts as SETTLE.
-    begin_case("case 2a: split on=1 boost=0 converting=0 at the end of CHARGE");
-    power_down();
-    force_edge = CONVERT;
-    force_boost = 1'b0;
-    force_converting = 1'b0;
-    wake(0, 1'b0);
-    force_edge = -1;
-    $display("  edge %0d (forced): %s", CONVERT, rec_text[CONVERT]);
-    $display("  edge %0d: %s", CONVERT + 1, rec_text[CONVERT + 1]);
-    check(rec_bits[CONVERT] === 3'b100,
-          {"the split did not take: ", rec_text[CONVERT]});
-    check(rec_phase[CONVERT + 1] == CONV,
-          $sformatf("edge after the split is %s", phase_name(rec_phase[CONVERT + 1])));
-    check_wake(CONVERT + 1, CONVERT, OUTER + 1, OUTER + 1, RESET_COUNT);
-    end_case();
-
-    begin_case("case 2b: split on=1 boost=1 converting=1 at the end of CHARGE");
-    power_down();
-    force_edge = CONVERT;
-    force_boost = 1'b1;
-    force_converting = 1'b1;
-    wake(0, 1'b0);
-    force_edge = -1;
-    $display("  edge %0d (forced): %s", CONVERT, rec_text[CONVERT]);
-    $display("  edge %0d: %s", CONVERT + 1, rec_text[CONVERT + 1]);
-    check(rec_bits[CONVERT] === 3'b111,
-          {"the split did not take: ", rec_text[CONVERT]});
-    check(rec_phase[CONVERT + 1] == CONV,
-          $sformatf("edge after the split is %s", phase_name(rec_phase[CONVERT + 1])));
-    check_wake(CONVERT + 1, CONVERT, OUTER, OUTER, RESET_COUNT);
-    end_case();
+    split_case("case 2a: split on=1 boost=0 converting=0 at the end of CHARGE", 1'b0, 1'b0, OUTER + 1);
+    split_case("case 2b: split on=1 boost=1 converting=1 at the end of CHARGE", 1'b1, 1'b1, OUTER);
 
     // Case 3: lo unknown across the edge that captures the end of CHARGE
     // The registered lo is unknown for one cycle, and so are boost and converting after the next
