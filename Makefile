@@ -6,20 +6,44 @@ BUILD := build
 CELLS := ladder comparator encoder sa_core window bias clock
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists logic test tone signoff crossed crossed-short crossed-wakeup clean
+.PHONY: all netlists logic layout plots-layout test tone signoff crossed crossed-short crossed-wakeup clean
 
 include syn/Makefile.inc
 
-all: netlists logic
+all: netlists logic layout
 
-# Netlist each leaf schematic
-netlists: $(NETLISTS)
+# Netlist each leaf schematic, and the drawn core's extraction
+netlists: $(NETLISTS) layout
 
 $(BUILD)/netlist/%.spice: schematic/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(@D) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# Draw the core and extract it with its fingers merged
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := $(BUILD)/layout
+
+layout: $(LAYOUT)/sa_core.gds $(LAYOUT)/sa_core_merged.spice
+
+$(LAYOUT)/sa_core.gds: layout/sa_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	@# Magic would load a stale cell of an earlier run and draw over it
+	rm -f $(@D)/*.mag $(@D)/*.ext
+	cd $(@D) && $(MAGIC) $(CURDIR)/layout/sa_core.tcl > draw.log 2>&1
+	@grep '^layout:' $(@D)/draw.log
+	@grep -q '^layout: wrote sa_core.gds' $(@D)/draw.log || { tail -20 $(@D)/draw.log; rm -f $@; exit 1; }
+	klayout -zz -r layout/extblock.py -rd gds=$@
+
+$(LAYOUT)/sa_core_merged.spice: $(LAYOUT)/sa_core.gds layout/extract.tcl
+	cd $(@D) && $(MAGIC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1
+	@grep '^extract:' $(@D)/extract.log
+	@grep -q '^extract: wrote sa_core_merged.spice' $(@D)/extract.log || { tail -20 $(@D)/extract.log; rm -f $@; exit 1; }
+
+# Picture of the layout for the README
+plots-layout: $(LAYOUT)/sa_core.gds
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=doc/sa_core_layout.png
 
 clean:
 	rm -rf $(BUILD)

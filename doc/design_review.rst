@@ -320,3 +320,40 @@ numbering follows on.
      - SETTLE is 12 cycles. A much shorter wake-up would need CHARGE to end earlier.
      - wakeup rows at every corner; the wake-up of a held count of 16 at ff_hot (71 cycles, a
        scratch run recorded in the design notes)
+
+Review of the plan for the drawn core
+-------------------------------------
+
+The plan for drawing sa_core was read before the layout was drawn. The numbering follows on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - Magic extracts each finger of a multi-finger device as a device of its own, and signoff
+       simulates its own extraction's devices as it finds them. sa_core's 77 MOS instances hold
+       833 fingers, and a whole-IP bench's CPU time follows its device instances, so the tone
+       would take about 1.3 times as long.
+     - high
+     - The benches simulate the project's own extraction (`layout/extract.tcl`), with parallel
+       fingers merged by Magic's `ext2spice merge`, which `extracted` names and signoff checks
+       against the schematic and Magic's capacitance: 79 MOS instances against 841 in Magic's
+       extraction. On the first layout of the slice row, 60 ns of the tone at tt took 267 s with
+       the merged slices and 360 s with Magic's.
+     - instance counts and CPU times in the README; the tone's CPU time in CI's log
+   * - 29
+     - The rail's capacitance to vdd-side nodes was 0.62 to 0.94 pF on the schematic, and each
+       0.1 to 0.3 pF more costs 1 to 2 dB of attenuation.
+     - medium
+     - The rail straps run apart from the vdd, vbp and vbc lines, the bias lines of the slices lie
+       on the far side of the source rows, and Crail's bottom plates at vss shield its top plates
+       from everything below. The extraction adds about 80 fF, most of it between the cascodes'
+       own drain and source stripes.
+     - the loop bench's cp_ff on the extracted core beside the schematic's (README); attenuation
+       rows on the extracted core

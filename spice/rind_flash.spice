@@ -23,6 +23,8 @@ xcontrol clk_vdd rst_n en lo hi s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s1
 rlogic vdd vdd_logic 0.2
 
 * wire loads, estimated
+* The core's own wiring comes from its extraction, the bleed gate line included. These are the
+* wires between the blocks, which are not drawn yet.
 * The rail strap between sa_core and the converter, 400 um of stacked Metal3 to Metal5.
 xwrail rail vss cparasitic c=150f
 xwrailc rail_core vss cparasitic c=100f
@@ -47,8 +49,6 @@ xws15 s15 vss cparasitic c=15f
 xwvbp vbp vss cparasitic c=40f
 xwvbc vbc vss cparasitic c=40f
 xwvbn vbn vss cparasitic c=20f
-* Bleed gate line, 100 um
-xwbleed bleed vss cparasitic c=15f
 * Boost enable and the window's threshold select, 200 um each
 xwboost boost vss cparasitic c=15f
 xwouter outer vss cparasitic c=15f

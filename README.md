@@ -133,8 +133,8 @@ The dip stays below 15 mV at every corner, so the lower thresholds stay at 0.889
 ## Using it
 
 You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice with its XSPICE code models and its d_cosim
-library for Icarus Verilog (`ivlng`), Icarus Verilog, xschem, Yosys and `signoff`, the project's
-sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off.
+library for Icarus Verilog (`ivlng`), Icarus Verilog, xschem, Yosys, Magic, Netgen, KLayout and
+`signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 Run the tone at the typical corner, which prints its figures:
 
@@ -148,12 +148,86 @@ Run the tests of the measurements and the Icarus test of the slice control:
 make test
 ```
 
-`make all` netlists the schematics and synthesises the slice control into `build/`. `make crossed`
+`make all` netlists the schematics, synthesises the slice control, and draws and extracts the
+core into `build/`. `make crossed`
 runs the short benches at four crossed corners (slow and cold at 1.32 V, fast and hot at 1.14 V,
 and each process with the other extreme of the passives) and the whole-IP wake-up at fast and hot
 at 1.14 V, outside CI; their figures are recorded in `doc/design_notes.md`.
 `signoff sim signoff/rind_flash.toml BENCH --corner CORNER` runs one bench at one corner, and
 `make signoff` runs every check as CI does.
+
+## Layout
+
+![sa_core layout](doc/sa_core_layout.png)
+
+The core (sa_core: the 16 slices, the CHARGE boost, the bleed with its hold switch, the discharge
+device, the OTA with its divider and compensation capacitor, and Crail) is drawn by
+`layout/sa_core.tcl` in Magic with the kit's own device generators, and `make layout` writes it
+to `build/layout/sa_core.gds`. It measures 302.2 by 410.7 um (124,114 um2), most of it the rail
+capacitor. It is clean in the kit's KLayout DRC deck and matches `schematic/sa_core.sch` in netgen
+LVS, with every port labelled on metal in the top cell in the schematic's order
+(`signoff/sa_core.toml`, kind analog). The picture is made by `make plots-layout`
+(`layout/render.py`, KLayout in batch mode).
+
+| Part | Placement |
+|---|---|
+| slices | one slice cell placed 16 times in a row, 10 um apart, slice 0 at the left. Each source device is split into two rows of 13 fingers. vbp runs between the two source rows and vbc along the switch row, so neither runs beside the rail strap |
+| boost | at the right end of the slice row, beside the rail bridge |
+| bleed and hold | two rows of 52 fingers at the left of the loop part, under its rail strap, in an NWell tied to the rail |
+| OTA | load pair as 22 two-finger units in the order DOOD with a dummy at each end; input pair as 10 units in the order ABBAABBA with a dummy at each end |
+| divider | eight rppd bars side by side in one orientation (dummy, top resistor, five bottom resistors, dummy) |
+| gain resistor | 32 rsil bars of 50 um in series |
+| Crail | 15 cap_cmim units of 73 by 73 um (5,329 um2) in a 4 by 4 grid above the parts, bottom plates joined on Metal5 at vss, top plates on one TopMetal1 sheet that a TopMetal1 riser joins to the rail strap between the two parts |
+
+Magic's sg13g2 generator stops the cap_cmim at 30 um, so the Crail units are painted with the
+generator's own layers and enclosures. Magic writes rppd without the EXTBlock layer that the kit's
+rules expect, and `layout/extblock.py` adds it over each rppd body after Magic has written the
+GDS.
+
+The rail and vdd straps of the slice row are Metal4 and Metal3, 9 um wide and 174 um long
+(1.7 ohm at 0.088 ohm a square). In CHARGE, 16 slices at ff_hot (126 uA each in the loop bench)
+feed 2.0 mA along the rail strap, and the boost's 1 mA enters beside the bridge, so the far end of
+the strap lies about 1.7 mV from the bridge (half of I times R for a current spread along the
+strap). The loop part's rail strap is 20 um wide (0.49 ohm over its 112 um) and carries the bleed's
+1 mA at most, about 0.5 mV. The vss straps are Metal3, 6 um wide, and carry the bleed current and
+little else; from the bleed to the vss pin on the slice row's strap they drop at most 2.6 mV,
+with the Metal5 risers and the Crail's bottom plates in parallel. These are estimates from the
+kit's sheet resistances, not an extraction of resistance.
+
+### Extraction
+
+Magic extracts each finger of a multi-finger device as a device of its own, and a whole-IP bench's
+CPU time follows its device instances. The benches therefore simulate the project's own
+extraction, which `layout/extract.tcl` writes with Magic's `ext2spice merge aggressive`, so that
+the fingers of each device fold back into one instance with a multiplier. Each MOS gets
+pre_layout=0, so that the model takes the drawn junctions, and each poly resistor's body, a
+node of Magic's that only capacitors touch, gets 1e15 ohm to vss so that the operating point
+is not singular. `signoff/rind_flash.toml` names this netlist with `extracted`, and signoff checks
+that it matches the schematic and holds Magic's capacitance.
+
+| Netlist of sa_core | MOS instances | Other devices |
+|---|---|---|
+| schematic | 77 | 9 (7 resistors, 2 MIM devices) |
+| Magic's extraction, as signoff's own lvs and pex read it | 841 (833 fingers and 8 dummy fingers) | 56 (32 rsil bars, 8 rppd bars, 16 MIM units) and the wiring capacitance |
+| merged, as the benches simulate it | 79 (77 and the two dummy groups) | 56, and 792 capacitors (1,677 fF, all of Magic's) |
+
+Before the rest of the core was drawn, the first layout of the slice row with the boost was
+extracted both ways and put under the schematic's loop devices, and the first 60 ns of the tone
+at tt were timed on one ngspice thread each: 281 s with the schematic, 267 s with the merged
+slices (67 instances) and 360 s with Magic's unmerged slices (665 instances), which is 28% more.
+
+The loop bench on the extracted core (`signoff run signoff/sa_core.toml`) gives these figures,
+beside the schematic's:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| phase margin, extracted core (schematic) | 83.9 (83.4) degrees | 88.4 (88.2) degrees | 78.9 (78.1) degrees |
+| capacitance from the rail to vdd-side nodes, extracted core (schematic) | 808 (730) fF | 1,024 (939) fF | 698 (620) fF |
+
+The wiring adds about 80 fF from the rail to vdd-side nodes. Most of it lies inside the
+cascodes, whose drain (rail) and source stripes alternate along each device (7.6 fF a slice in
+the extraction), and the rest is the rail strap over the cascode gate lines and the vdd feed of
+the switch row.
 
 ## Ports
 
@@ -226,7 +300,7 @@ has drained it the window still reads the rail high for up to about 6 cycles at 
 | ladder | `schematic/ladder.sch` | refp to refn |
 | comparator | `schematic/comparator.sch` | rail |
 | encoder | `schematic/encoder.sch` | rail |
-| sa_core | `schematic/sa_core.sch` | vdd to rail |
+| sa_core | `schematic/sa_core.sch`, drawn by `layout/sa_core.tcl` | vdd to rail |
 | window | `schematic/window.sch` | vdd |
 | bias | `schematic/bias.sch` | vdd |
 | clock | `schematic/clock.sch` | rail and vdd |
@@ -235,10 +309,12 @@ has drained it the window still reads the rail high for up to about 6 cycles at 
 | top level | `spice/rind_flash.spice` | all |
 
 The leaf blocks are xschem schematics, netlisted with the kit's xschemrc. They are the sources of
-record and are edited in xschem or as text. Their first versions were typed out from device lists by
-small one-off scripts that placed each device, its labels and its sizing note, and those scripts are
-not kept. The levels above them are
-SPICE with estimated wire loads (the kit's `cparasitic`). The slice control is synthesised with
+record and are edited in xschem or as text. sa_core is drawn with wires, its slices as instance
+arrays (MSRC[0:15] and so on, with nets x[0:15] and g[0:15]), and netgen matched its netlist with
+the earlier one before the layout was drawn. The other leaf schematics were typed out from device
+lists by small one-off scripts that placed each device, its labels and its sizing note, and those
+scripts are not kept. The levels above the leaves are SPICE with estimated wire loads (the kit's
+`cparasitic`) for the wires between blocks, and every bench simulates sa_core from its extraction. The slice control is synthesised with
 Yosys to the kit's standard cells, and `syn/json_to_spice.py` writes its gate netlist as a SPICE
 subcircuit of the kit's cells (1,442 transistors, 28 of them flip-flops of 32 transistors). The
 tone runs that subcircuit on the kit's transistors, because the logic draws from the supply pin

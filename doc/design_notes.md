@@ -96,6 +96,16 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | With the slice control as an event model the tone still took 65 to 69 minutes, and its record took 74 time points a nanosecond against 35 with kit cells | Any XSPICE device in a deck makes ngspice cut trtol from 7 to 1 for the whole run (its log says "Reducing trtol to 1 for xspice 'A' devices"), and `.option trtol=7` does not undo it. Found by cutting the deck down: one adc_bridge on a DC node, with no events after time 0, doubled the time points of a 60 ns run (1,524 against 822 accepted) | `.option xtrtol=7` in the tone and wake-up benches keeps trtol at 7, with which their tolerances were chosen; the tone's record at tt now takes 36.5 time points a nanosecond, and the tone took 40.8, 41.0 and 38.2 CPU minutes at tt, ss_cold and ff_hot in CI (commit 7daf12a), and 38.9, 38.9 and 36.1 in CI of commit 7369094, within about a minute of the budget of 40 either way |
 | The tone at tt stopped on "timestep too small" at 162 ns with xtrtol 10, and at 146 ns with 14 (tried to bring the tone under 40 CPU minutes) | Not examined further: ngspice named the node refp, after a step cut to 3e-22 s | Not kept; trtol stays at 7 |
 
+## Layout
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The kit's Magic generator drew a 30 by 30 um cap_cmim when asked for 73 by 73 um | The generator's own limit (wmax and lmax of 30 um) clamps the size | The Crail units are painted with the generator's layers and enclosures: Metal5 plate 0.6 um beyond the MIM, top-plate contact 0.2 um inside it |
+| The loop part's first cut gave an area of 4.6e8 um2 in signoff, and its picture was a box 200 times too large on each side | Its FIXED_BBOX property was written in the wrong units | No FIXED_BBOX; the cell's box is that of its shapes |
+| The loop part passed DRC with rail shorted to vss and hold_n to vdd, which LVS found | Tcl's integer division of an integer finger width (1 um, 5 um) by 2 placed the gate strip across the source and drain stripes | Division by 2.0 |
+| The first tone with the extracted core stopped on its operating point, a singular matrix at a node of the loop part | Magic gives each poly resistor's body a node of its own that only capacitors touch (40 of them, one for each rsil and rppd bar), so the node floats at DC | `layout/extract.tcl` ties each node that only capacitors touch to vss through 1e15 ohm |
+| The planted via fault of the rail riser passed LVS in a copy of the project | Magic, started in `build/layout`, loaded the cells that the last run had saved there and drew over them, so the vias that the patch removed were still in the cell | `make layout` deletes the saved cells before it draws |
+
 ## Crossed corners
 
 `make crossed` runs the short benches once, without mismatch, at the four crossings that the
