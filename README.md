@@ -38,52 +38,61 @@ to a data converter.
 |---|---|---|---|---|
 | function: largest code error | 1 LSB | 1 LSB (aperture 0.82 ns) | 1 LSB (aperture 0.90 ns) | 1 LSB (aperture 0.74 ns) |
 | sndr | 21 dB or more | 24.7 dB | 24.5 dB | 24.6 dB |
-| attenuation | 26 dB or more (stretch 32 dB) | 32.9 dB | 38.0 dB | 38.2 dB |
-| rail: largest distance from 0.90 V in the record | 30 mV | 6.0 mV (dip 4.8 mV, rest -0.7 mV) | 11.5 mV (dip 3.3 mV, rest +5.0 mV) | 15.6 mV (dip 6.9 mV, rest +9.8 mV) |
+| attenuation | 26 dB or more (stretch 32 dB) | 33.4 dB | 38.4 dB | 38.3 dB |
+| rail: largest distance from 0.90 V in the record | 30 mV | 5.9 mV (dip 4.8 mV, rest -0.7 mV) | 11.5 mV (dip 3.3 mV, rest +5.0 mV) | 15.5 mV (dip 6.9 mV, rest +9.7 mV) |
 | count steps in the record | 0 | 0 (count 12) | 0 (count 16) | 0 (count 12) |
 | power | 3.0 mW | 1.86 mW, of which the slice control 0.109 mW | | |
-| slice control's own draw, from the first clock edge to ready, and in the record | | 0.132 mW, 0.109 mW | 0.115 mW, 0.095 mW | 0.179 mW, 0.144 mW |
-| slice control's per-cycle charge in the record, RMS about its mean | | 0.39 fC | 0.35 fC | 0.73 fC |
-| correlation (stretch) | 0.1 | 0.019 (shuffled 95th percentile 0.176) | 0.116, missed (shuffled 95th percentile 0.168) | 0.078 (shuffled 95th percentile 0.167) |
+| slice control's own draw, from the first clock edge to ready, and in the record | | 0.132 mW, 0.109 mW | 0.116 mW, 0.095 mW | 0.179 mW, 0.144 mW |
+| slice control's per-cycle charge in the record, RMS about its mean | | 0.37 fC | 0.39 fC | 0.73 fC |
+| correlation (stretch) | 0.1 | 0.023 (shuffled 95th percentile 0.177) | 0.077 (shuffled 95th percentile 0.170) | 0.164, missed (shuffled 95th percentile 0.169) |
 | wakeup, larger of two wake-ups | 80 cycles | 52 cycles | 60 cycles | 50 cycles |
 | settled code of both wake-ups against the ideal code | 0 LSB | 0 | 0 | 0 |
 | count stepped by the load, and reloaded at SETTLE | 1 or more, 0 error | 12 to 14, 14 | 14 to 16, 16 | 11 to 13, 13 |
-| rail through the load after ready | 30 mV | 24.2 mV | 24.9 mV | 25.3 mV |
+| rail through the load after ready | 30 mV | 24.0 mV | 24.7 mV | 24.9 mV |
 | offset_sigma, 30 seeds | 8 mV | 5.27 mV | 5.03 mV | 6.75 mV |
-| phase_margin, lowest of 0.1, 3 and 8 slices of bleed | 45 degrees (50 on the schematic) | 83.4 | 88.2 | 78.1 |
-| OTA offset at the rail (rest point at 4 slices), sigma of 30 seeds | 2 mV | 1.51 mV | 1.47 mV | 1.66 mV |
-| bleed at the lower and upper inner thresholds, and span, worst of 10 seeds | 1 or more, 7 or less, 2 or more slices | 1.77, 5.87, 3.26 | 1.45, 6.73, 4.00 | 2.07, 5.27, 2.60 |
-| capacitance from the rail to vdd-side nodes | 1 pF (plan) | 730 fF | 939 fF | 620 fF |
-| bias_startup | 100 ns | 46.8 ns | 86.7 ns | 25.5 ns |
+| phase_margin, lowest of 0.1, 3 and 8 slices of bleed | 45 degrees (50 on the schematic) | 83.9 | 88.4 | 78.9 |
+| OTA offset at the rail (rest point at 4 slices), sigma of 30 seeds | 2 mV | 1.80 mV | 1.72 mV | 2.01 mV, missed |
+| bleed at the lower and upper inner thresholds, and span, worst of 10 seeds | 1 or more, 7 or less, 2 or more slices | 1.71, 6.43, 3.26 | 1.41, 7.59 (missed), 4.02 | 1.99, 5.73, 2.56 |
+| capacitance from the rail to vdd-side nodes | 1 pF (plan) | 808 fF | 1,024 fF | 698 fF |
+| bias_startup | 100 ns | 44.7 ns | 81.3 ns | 24.2 ns |
 | window thresholds, sigma of 30 seeds: outer lo, outer hi, inner lo, inner hi | 1 mV | 0.59, 0.78, 0.59, 0.79 mV | 0.56, 0.72, 0.55, 0.72 mV | 0.66, 0.90, 0.67, 0.93 mV |
 | window thresholds, worst distance from nominal over 30 seeds | 3 mV | 1.66 mV | 1.73 mV | 2.40 mV |
 
-Every figure above comes from the schematic, in the run of `.ci/run` in a clean clone of commit
-fb67371 with an empty HOME (eight cores, wall time 53 min 32 s, 256.7 CPU minutes), which ended
-SIGNOFF OPEN with only listed items open. The tone runs the slice control on the kit's
-transistors, so its attenuation and power count the logic's own charge, and the wake-up bench runs
-it as an event model (see Blocks). The offset, window, loop and start-up benches simulate blocks
-that did not change, and gave the same figures as the CI run of commit 7369094.
+Every figure above comes from the run of `.ci/run` in a clean clone of commit 60bb0a2 with an
+empty HOME (eight cores, wall time 55 min 25 s, 271.6 CPU minutes). Every bench that holds
+sa_core (tone, wakeup, loop, startup) simulated the extracted core, with the other blocks from
+their schematics. Those figures are therefore from the extracted core, although signoff's own
+table names their netlist "schematic", because most of each bench still is. The phase margin is
+also judged in `signoff/sa_core.toml` alone on the extracted core, where signoff names it
+"layout". The offset and window benches hold no sa_core and are schematic figures. That run ended
+SIGNOFF FAIL on two rows, the OTA's offset at ff_hot and the bleed at the upper inner threshold at
+ss_cold, which are now listed in `signoff/pending` (see below), and on the listed items. The tone
+runs the slice control on the kit's transistors, so its attenuation and power count the logic's
+own charge, and the wake-up bench runs it as an event model (see Blocks).
 
-The attenuation at tt is lower than before because the tone's wake-up now reaches ready at a
-count of 12, with the rail resting 0.7 mV below 0.90 V and about 2 slices of bleed current in
-hand, where the design before the registered decisions reached 14 and rested 8.5 mV above. A
-scratch run of this tone with the registered decisions and an 8-cycle SETTLE also reached 14 at
-tt and gave 38.0 dB, so the figure depends on where inside the inner window the count lands,
-and 32.9 dB is the lower end of that range at tt. In the first cycles of the record the supply
-charge differs from the record's median by at most 8 fC at any corner (by 70 to 190 fC when the
-lockout ran after ready), and the slice control's own per-cycle charge varies by 0.4 to 0.7 fC
-RMS.
+On the schematic (the CI run of commit fb67371) the same rows gave an attenuation of 32.9, 38.0
+and 38.2 dB, a phase margin of 83.4, 88.2 and 78.1 degrees, an OTA offset of 1.51, 1.47 and 1.66 mV
+and 730, 939 and 620 fF from the rail to vdd-side nodes. The attenuation at tt depends on where
+inside the inner window the count lands: the tone reaches ready at a count of 12, with the rail
+resting 0.7 mV below 0.90 V and about 2 slices of bleed current in hand, and a scratch run that
+landed on 14 gave 38.0 dB on the schematic. In the first cycles of the record the supply charge
+differs from the record's median by at most 8 fC at any corner (schematic), and the slice
+control's own per-cycle charge varies by 0.4 to 0.7 fC RMS.
 
-The correlation is a stretch row, which gates nothing: at ss_cold it is above 0.1, and below
-the 95th percentile of the same record with its codes shuffled, so over 128 cycles it is within
-what chance gives. The loop bench also runs seeds 11 to 30 for the OTA's offset row: in three of
-them at ss_cold (seeds 26, 28 and 30) the bleed at the upper inner threshold is 7.01 to 7.15
-slices, above the 7 slices that the row asks of its 10 seeds, so a record there could start with
-less bleed headroom than the row intends. No figure comes from an extracted layout, because the
-core is not drawn yet, and none from the real-number model, which does not exist yet. The rows
-that are not met, and the parts that are not built, are listed in `signoff/pending`, which CI
-prints.
+The OTA's offset row and the upper inner-window row are within about 10% of their limits on any
+draw of the mismatch. The extracted netlist lists its devices in another order than the
+schematic's, so each of the 30 fixed seeds draws other values. With those draws the offset's
+sigma is 18 to 21% higher at every corner than with the schematic's, and two of the first ten
+seeds at ss_cold (6 and 10) put the upper inner threshold at 7.59 and 7.03 slices of bleed. On the
+schematic, seeds 26, 28 and 30 at ss_cold already gave 7.01 to 7.15 slices. A run of one
+sg13_lv_nmos drawn as w=32u ng=8 and as w=4u m=8 over 40 seeds gave the same current spread
+(0.27% and 0.28%), so the merged extraction does not change the mismatch model. The OTA's input
+and load pairs need more area to give both rows margin.
+
+The correlation is a stretch row, which gates nothing: at ff_hot it is above 0.1, and below the
+95th percentile of the same record with its codes shuffled, so over 128 cycles it is within what
+chance gives. No figure comes from the real-number model, which does not exist yet. The rows that
+are not met, and the parts that are not built, are listed in `signoff/pending`, which CI prints.
 
 ## Wake-up budget
 
@@ -375,20 +384,21 @@ machine of eight cores:
 
 | Bench | CPU time |
 |---|---|
-| tone, whole IP with the slice control on the kit's transistors | 50.5, 53.2 and 49.4 min at tt, ss_cold and ff_hot in the CI run named under Results, beside the wake-ups and the mismatch runs; 59.1, 59.9 and 56.9 min in scratch runs of the registered decisions with an 8-cycle SETTLE, beside up to six other ngspice runs |
-| wakeup, whole IP with the slice control as an event model | 10.7, 11.2 and 10.7 min at tt, ss_cold and ff_hot in the CI run named under Results |
+| tone, whole IP with the slice control on the kit's transistors | 52.2, 54.2 and 50.8 min at tt, ss_cold and ff_hot with the extracted core, in the CI run named under Results; 50.5, 53.2 and 49.4 min with the schematic core in the CI run of commit fb67371 |
+| wakeup, whole IP with the slice control as an event model | 11.6, 12.0 and 11.2 min at tt, ss_cold and ff_hot with the extracted core; 10.7, 11.2 and 10.7 min with the schematic core |
 | offset, one seed | 17 s |
 | window, one seed of four thresholds | about 20 s |
 | loop | 5 s |
 | startup, three cases | about 30 s |
 
-The budgets are 80 CPU minutes for the tone and 40 for the wake-up at every corner. The tone has
-2,631 transistors, of which the slice control's kit cells are 1,442, and device evaluation takes
-about 91% of its time. A leaner gate netlist was sought and not found: the 28 flip-flops are 896
-of the slice control's transistors, and the best synthesis script saved 1.8% (see
-`doc/design_notes.md`). CI prints nproc, its wall time and its total CPU time at its end: 53
-minutes 32 seconds and 256.7 CPU minutes on eight cores for commit fb67371. A machine with two
-cores would take about 128 minutes of wall time for the same work, past CI's limit of 120.
+The budgets are 80 CPU minutes for the tone and 40 for the wake-up at every corner. The extracted
+core adds 2 to 4% to the tone and 5 to 8% to the wake-up, within the tenth that the merged
+extraction is meant to keep. The tone has 2,633 transistors, of which the slice control's kit cells
+are 1,442, and device evaluation takes about 91% of its time. A leaner gate netlist was sought and
+not found: the 28 flip-flops are 896 of the slice control's transistors, and the best synthesis
+script saved 1.8% (see `doc/design_notes.md`). CI prints nproc, its wall time and its total CPU time
+at its end: 55 minutes 25 seconds and 271.6 CPU minutes on eight cores for commit 60bb0a2. A machine
+with two cores would take about 136 minutes of wall time for the same work, past CI's limit of 120.
 
 ## Open items
 
