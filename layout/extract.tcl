@@ -63,13 +63,26 @@ foreach node [dict keys $coupled] {
   if {![dict exists $wired $node]} { lappend floating $node }
 }
 
+# Sort the capacitors by their nodes
+# Magic writes them in an order that changes from run to run, and the order moves the whole-IP
+# figures by up to half a dB through the solver's numerics.
+set couplings {}
+foreach card $cards {
+  if {[string match C* $card]} { lappend couplings [join [lrange [regexp -all -inline {\S+} $card] 1 end]] }
+}
+set couplings [lsort $couplings]
+set floating [lsort $floating]
+
 # Write the cell under the schematic's name, every MOS with its drawn junctions
 set out [open sa_core_merged.spice w]
 set devices 0
 foreach card $cards {
+  if {[string match C* $card]} continue
   if {[regexp {^\.subckt sa_core_flat } $card]} {
     regsub {sa_core_flat} $card {sa_core} card
   } elseif {[regexp {^\.ends} $card]} {
+    set index 0
+    foreach coupling $couplings { puts $out "C[incr index] $coupling" }
     set index 0
     foreach node $floating { puts $out "Rfloat[incr index] $node vss 1e15" }
     set card ".ends sa_core"

@@ -34,35 +34,36 @@ to a data converter.
 
 ## Results
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| function: largest code error | 1 LSB | 1 LSB (aperture 0.82 ns) | 1 LSB (aperture 0.90 ns) | 1 LSB (aperture 0.74 ns) |
-| sndr | 21 dB or more | 24.7 dB | 24.5 dB | 24.6 dB |
-| attenuation | 26 dB or more (stretch 32 dB) | 33.4 dB | 38.4 dB | 38.3 dB |
-| rail: largest distance from 0.90 V in the record | 30 mV | 5.9 mV (dip 4.8 mV, rest -0.7 mV) | 11.5 mV (dip 3.3 mV, rest +5.0 mV) | 15.5 mV (dip 6.9 mV, rest +9.7 mV) |
-| count steps in the record | 0 | 0 (count 12) | 0 (count 16) | 0 (count 12) |
-| power | 3.0 mW | 1.86 mW, of which the slice control 0.109 mW | | |
-| slice control's own draw, from the first clock edge to ready, and in the record | | 0.132 mW, 0.109 mW | 0.116 mW, 0.095 mW | 0.179 mW, 0.144 mW |
-| slice control's per-cycle charge in the record, RMS about its mean | | 0.37 fC | 0.39 fC | 0.73 fC |
-| correlation (stretch) | 0.1 | 0.023 (shuffled 95th percentile 0.177) | 0.077 (shuffled 95th percentile 0.170) | 0.164, missed (shuffled 95th percentile 0.169) |
-| wakeup, larger of two wake-ups | 80 cycles | 52 cycles | 60 cycles | 50 cycles |
-| settled code of both wake-ups against the ideal code | 0 LSB | 0 | 0 | 0 |
-| count stepped by the load, and reloaded at SETTLE | 1 or more, 0 error | 12 to 14, 14 | 14 to 16, 16 | 11 to 13, 13 |
-| rail through the load after ready | 30 mV | 24.0 mV | 24.7 mV | 24.9 mV |
-| offset_sigma, 30 seeds | 8 mV | 5.27 mV | 5.03 mV | 6.75 mV |
-| phase_margin, lowest of 0.1, 3 and 8 slices of bleed | 45 degrees (50 on the schematic) | 83.9 | 88.4 | 78.9 |
-| OTA offset at the rail (rest point at 4 slices), sigma of 30 seeds | 2 mV | 1.80 mV | 1.72 mV | 2.01 mV, missed |
-| bleed at the lower and upper inner thresholds, and span, worst of 10 seeds | 1 or more, 7 or less, 2 or more slices | 1.71, 6.43, 3.26 | 1.41, 7.59 (missed), 4.02 | 1.99, 5.73, 2.56 |
-| capacitance from the rail to vdd-side nodes | 1 pF (plan) | 808 fF | 1,024 fF | 698 fF |
-| bias_startup | 100 ns | 44.7 ns | 81.3 ns | 24.2 ns |
-| window thresholds, sigma of 30 seeds: outer lo, outer hi, inner lo, inner hi | 1 mV | 0.59, 0.78, 0.59, 0.79 mV | 0.56, 0.72, 0.55, 0.72 mV | 0.66, 0.90, 0.67, 0.93 mV |
-| window thresholds, worst distance from nominal over 30 seeds | 3 mV | 1.66 mV | 1.73 mV | 2.40 mV |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| function: largest code error | 1 LSB | 1 LSB (aperture 0.82 ns) | 1 LSB (aperture 0.90 ns) | 1 LSB (aperture 0.74 ns) | extracted core |
+| sndr | 21 dB or more | 24.7 dB | 24.5 dB | 24.6 dB | extracted core |
+| attenuation | 26 dB or more (stretch 32 dB) | 33.4 dB | 38.4 dB | 38.3 dB | extracted core |
+| rail: largest distance from 0.90 V in the record | 30 mV | 5.9 mV (dip 4.8 mV, rest -0.7 mV) | 11.5 mV (dip 3.3 mV, rest +5.0 mV) | 15.5 mV (dip 6.9 mV, rest +9.7 mV) | extracted core |
+| count steps in the record | 0 | 0 (count 12) | 0 (count 16) | 0 (count 12) | extracted core |
+| power | 3.0 mW | 1.86 mW, of which the slice control 0.109 mW | | | extracted core |
+| slice control's own draw, from the first clock edge to ready, and in the record | | 0.132 mW, 0.109 mW | 0.116 mW, 0.095 mW | 0.179 mW, 0.144 mW | extracted core |
+| slice control's per-cycle charge in the record, RMS about its mean | | 0.37 fC | 0.39 fC | 0.73 fC | extracted core |
+| correlation (stretch) | 0.1 | 0.023 (shuffled 95th percentile 0.177) | 0.077 (shuffled 95th percentile 0.170) | 0.164, missed (shuffled 95th percentile 0.169) | extracted core |
+| wakeup, larger of two wake-ups | 80 cycles | 52 cycles | 60 cycles | 50 cycles | extracted core |
+| settled code of both wake-ups against the ideal code | 0 LSB | 0 | 0 | 0 | extracted core |
+| count stepped by the load, and reloaded at SETTLE | 1 or more, 0 error | 12 to 14, 14 | 14 to 16, 16 | 11 to 13, 13 | extracted core |
+| rail through the load after ready | 30 mV | 24.0 mV | 24.7 mV | 24.9 mV | extracted core |
+| offset_sigma, 30 seeds | 8 mV | 5.27 mV | 5.03 mV | 6.75 mV | schematic |
+| phase_margin, lowest of 0.1, 3 and 8 slices of bleed | 45 degrees (50 on the schematic) | 83.9 | 88.4 | 78.9 | extracted core |
+| OTA offset at the rail (rest point at 4 slices), sigma of 30 seeds | 2 mV | 1.80 mV | 1.72 mV | 2.01 mV, missed | extracted core |
+| bleed at the lower and upper inner thresholds, and span, worst of 10 seeds | 1 or more, 7 or less, 2 or more slices | 1.71, 6.43, 3.26 | 1.41, 7.59 (missed), 4.02 | 1.99, 5.73, 2.56 | extracted core |
+| capacitance from the rail to vdd-side nodes | 1 pF (plan) | 808 fF | 1,024 fF | 698 fF | extracted core |
+| bias_startup | 100 ns | 44.7 ns | 81.3 ns | 24.2 ns | extracted core |
+| window thresholds, sigma of 30 seeds: outer lo, outer hi, inner lo, inner hi | 1 mV | 0.59, 0.78, 0.59, 0.79 mV | 0.56, 0.72, 0.55, 0.72 mV | 0.66, 0.90, 0.67, 0.93 mV | schematic |
+| window thresholds, worst distance from nominal over 30 seeds | 3 mV | 1.66 mV | 1.73 mV | 2.40 mV | schematic |
 
 Every figure above comes from the run of `.ci/run` in a clean clone of commit 60bb0a2 with an
 empty HOME (eight cores, wall time 55 min 25 s, 271.6 CPU minutes). Every bench that holds
 sa_core (tone, wakeup, loop, startup) simulated the extracted core, with the other blocks from
 their schematics. Those figures are therefore from the extracted core, although signoff's own
-table names their netlist "schematic", because most of each bench still is. The phase margin is
+table names their netlist "schematic", because most of each bench still is, and the table's
+last column says "extracted core". The phase margin is
 also judged in `signoff/sa_core.toml` alone on the extracted core, where signoff names it
 "layout". The offset and window benches hold no sa_core and are schematic figures. That run ended
 SIGNOFF FAIL on two rows, the OTA's offset at ff_hot and the bleed at the upper inner threshold at
@@ -87,7 +88,8 @@ seeds at ss_cold (6 and 10) put the upper inner threshold at 7.59 and 7.03 slice
 schematic, seeds 26, 28 and 30 at ss_cold already gave 7.01 to 7.15 slices. A run of one
 sg13_lv_nmos drawn as w=32u ng=8 and as w=4u m=8 over 40 seeds gave the same current spread
 (0.27% and 0.28%), so the merged extraction does not change the mismatch model. The OTA's input
-and load pairs need more area to give both rows margin.
+pair needs more area to give both rows margin: a scratch run of the schematic's loop bench with it
+doubled gave 1.35 mV at ff_hot and 6.65 slices at most at ss_cold (`doc/design_notes.md`).
 
 The correlation is a stretch row, which gates nothing: at ff_hot it is above 0.1, and below the
 95th percentile of the same record with its codes shuffled, so over 128 cycles it is within what
@@ -232,6 +234,10 @@ beside the schematic's:
 |---|---|---|---|
 | phase margin, extracted core (schematic) | 83.9 (83.4) degrees | 88.4 (88.2) degrees | 78.9 (78.1) degrees |
 | capacitance from the rail to vdd-side nodes, extracted core (schematic) | 808 (730) fF | 1,024 (939) fF | 698 (620) fF |
+
+With the extracted core, the start-up bench's operating point at ss_cold converges only through
+ngspice's transient fallback (gmin and source stepping fail, and no node is named singular), where
+the schematic's converges directly; signoff notes it, and the start-up row is met (81.3 ns).
 
 The wiring adds about 80 fF from the rail to vdd-side nodes. Most of it lies inside the
 cascodes, whose drain (rail) and source stripes alternate along each device (7.6 fF a slice in

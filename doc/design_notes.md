@@ -104,7 +104,8 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | The loop part's first cut gave an area of 4.6e8 um2 in signoff, and its picture was a box 200 times too large on each side | Its FIXED_BBOX property was written in the wrong units | No FIXED_BBOX; the cell's box is that of its shapes |
 | The loop part passed DRC with rail shorted to vss and hold_n to vdd, which LVS found | Tcl's integer division of an integer finger width (1 um, 5 um) by 2 placed the gate strip across the source and drain stripes | Division by 2.0 |
 | The first tone with the extracted core stopped on its operating point, a singular matrix at a node of the loop part | Magic gives each poly resistor's body a node of its own that only capacitors touch (40 of them, one for each rsil and rppd bar), so the node floats at DC | `layout/extract.tcl` ties each node that only capacitors touch to vss through 1e15 ohm |
-| With the extracted core the OTA's offset row missed at ff_hot (sigma 2.01 mV of 2) and the upper inner-window row at ss_cold (7.59 slices of 7, seed 6), both met on the schematic (1.66 mV and 6.73 slices) in the CI run of commit 60bb0a2 | The extraction lists the devices in another order, so every fixed seed draws other mismatch values, and with these draws the offset's sigma is 18 to 21% higher at every corner. A run of one sg13_lv_nmos as w=32u ng=8 and as w=4u m=8 over 40 seeds gave the same current spread, so the merging does not change the model. Both rows sit within about 10% of their limits on any draw | Not fixed: both rows are listed in `signoff/pending`. The OTA's input and load pairs need more area, in the schematic and the layout |
+| With the extracted core the OTA's offset row missed at ff_hot (sigma 2.01 mV of 2) and the upper inner-window row at ss_cold (7.59 slices of 7, seed 6), both met on the schematic (1.66 mV and 6.73 slices) in the CI run of commit 60bb0a2 | The extraction lists the devices in another order, so every fixed seed draws other mismatch values, and with these draws the offset's sigma is 18 to 21% higher at every corner. A run of one sg13_lv_nmos as w=32u ng=8 and as w=4u m=8 over 40 seeds gave the same current spread, so the merging does not change the model. Both rows sit within about 10% of their limits on any draw | Not fixed: both rows are listed in `signoff/pending`. The OTA's input pair needs more area, in the schematic and the layout. A scratch run of the schematic's loop bench with the input pair doubled (w=64u, ng=16) gave an offset sigma of 1.35 mV at ff_hot and 1.19 mV at ss_cold, the upper inner threshold at 6.65 slices at most over 30 seeds at ss_cold, and the span down to 2.38 slices at ff_hot (2 or more), so the change also needs the whole-IP benches |
+| Two CI runs of the same circuit (commits 60bb0a2 and 8eecafa) gave attenuations of 38.28 and 37.72 dB at ff_hot, 33.36 and 33.34 dB at tt and 38.37 and 38.36 dB at ss_cold | Magic wrote the extraction's 792 capacitors in another order on each build, which changes the solver's node order and so the last digits of every time point; the devices kept their order, so the mismatch figures were the same in both runs | `layout/extract.tcl` sorts the capacitors by their nodes, so every build writes the same netlist |
 | The planted via fault of the rail riser passed LVS in a copy of the project | Magic, started in `build/layout`, loaded the cells that the last run had saved there and drew over them, so the vias that the patch removed were still in the cell | `make layout` deletes the saved cells before it draws |
 
 ## Crossed corners
