@@ -346,8 +346,9 @@ The plan for drawing sa_core was read before the layout was drawn. The numbering
        against the schematic and Magic's capacitance: 79 MOS instances against 841 in Magic's
        extraction. On the first layout of the slice row, 60 ns of the tone at tt took 267 s with
        the merged slices and 360 s with Magic's.
-     - instance counts and CPU times in the README; the CI run of commit 60bb0a2, whose tone took
-       52.2, 54.2 and 50.8 CPU minutes with the extracted core (2 to 4% more than the schematic's)
+     - instance counts and CPU times in the README; the CI runs of commits 60bb0a2 and 0cb7d84,
+       whose tone took 52.2, 54.2 and 50.8 and then 35.4, 37.3 and 33.8 CPU minutes with the
+       extracted core (the machine's speed differed between the runs)
    * - 29
      - The rail's capacitance to vdd-side nodes was 0.62 to 0.94 pF on the schematic, and each
        0.1 to 0.3 pF more costs 1 to 2 dB of attenuation.

@@ -38,13 +38,13 @@ to a data converter.
 |---|---|---|---|---|---|
 | function: largest code error | 1 LSB | 1 LSB (aperture 0.82 ns) | 1 LSB (aperture 0.90 ns) | 1 LSB (aperture 0.74 ns) | extracted core |
 | sndr | 21 dB or more | 24.7 dB | 24.5 dB | 24.6 dB | extracted core |
-| attenuation | 26 dB or more (stretch 32 dB) | 33.4 dB | 38.4 dB | 38.3 dB | extracted core |
+| attenuation | 26 dB or more (stretch 32 dB) | 33.3 dB | 38.4 dB | 38.5 dB | extracted core |
 | rail: largest distance from 0.90 V in the record | 30 mV | 5.9 mV (dip 4.8 mV, rest -0.7 mV) | 11.5 mV (dip 3.3 mV, rest +5.0 mV) | 15.5 mV (dip 6.9 mV, rest +9.7 mV) | extracted core |
 | count steps in the record | 0 | 0 (count 12) | 0 (count 16) | 0 (count 12) | extracted core |
 | power | 3.0 mW | 1.86 mW, of which the slice control 0.109 mW | | | extracted core |
 | slice control's own draw, from the first clock edge to ready, and in the record | | 0.132 mW, 0.109 mW | 0.116 mW, 0.095 mW | 0.179 mW, 0.144 mW | extracted core |
-| slice control's per-cycle charge in the record, RMS about its mean | | 0.37 fC | 0.39 fC | 0.73 fC | extracted core |
-| correlation (stretch) | 0.1 | 0.023 (shuffled 95th percentile 0.177) | 0.077 (shuffled 95th percentile 0.170) | 0.164, missed (shuffled 95th percentile 0.169) | extracted core |
+| slice control's per-cycle charge in the record, RMS about its mean | | 0.39 fC | 0.35 fC | 0.79 fC | extracted core |
+| correlation (stretch) | 0.1 | 0.023 (shuffled 95th percentile 0.176) | 0.079 (shuffled 95th percentile 0.168) | 0.162, missed (shuffled 95th percentile 0.170) | extracted core |
 | wakeup, larger of two wake-ups | 80 cycles | 52 cycles | 60 cycles | 50 cycles | extracted core |
 | settled code of both wake-ups against the ideal code | 0 LSB | 0 | 0 | 0 | extracted core |
 | count stepped by the load, and reloaded at SETTLE | 1 or more, 0 error | 12 to 14, 14 | 14 to 16, 16 | 11 to 13, 13 | extracted core |
@@ -58,16 +58,17 @@ to a data converter.
 | window thresholds, sigma of 30 seeds: outer lo, outer hi, inner lo, inner hi | 1 mV | 0.59, 0.78, 0.59, 0.79 mV | 0.56, 0.72, 0.55, 0.72 mV | 0.66, 0.90, 0.67, 0.93 mV | schematic |
 | window thresholds, worst distance from nominal over 30 seeds | 3 mV | 1.66 mV | 1.73 mV | 2.40 mV | schematic |
 
-Every figure above comes from the run of `.ci/run` in a clean clone of commit 60bb0a2 with an
-empty HOME (eight cores, wall time 55 min 25 s, 271.6 CPU minutes). Every bench that holds
+Every figure above comes from the run of `.ci/run` in a clean clone of commit 0cb7d84 with an
+empty HOME (eight cores, wall time 38 min 9 s, 187.0 CPU minutes), which ended SIGNOFF OPEN with
+only listed items open. Every bench that holds
 sa_core (tone, wakeup, loop, startup) simulated the extracted core, with the other blocks from
 their schematics. Those figures are therefore from the extracted core, although signoff's own
 table names their netlist "schematic", because most of each bench still is, and the table's
 last column says "extracted core". The phase margin is
 also judged in `signoff/sa_core.toml` alone on the extracted core, where signoff names it
-"layout". The offset and window benches hold no sa_core and are schematic figures. That run ended
-SIGNOFF FAIL on two rows, the OTA's offset at ff_hot and the bleed at the upper inner threshold at
-ss_cold, which are now listed in `signoff/pending` (see below), and on the listed items. The tone
+"layout". The offset and window benches hold no sa_core and are schematic figures. Two rows are missed and
+listed in `signoff/pending`: the OTA's offset at ff_hot and the bleed at the upper inner threshold
+at ss_cold (see below). The tone
 runs the slice control on the kit's transistors, so its attenuation and power count the logic's
 own charge, and the wake-up bench runs it as an event model (see Blocks).
 
@@ -390,21 +391,25 @@ machine of eight cores:
 
 | Bench | CPU time |
 |---|---|
-| tone, whole IP with the slice control on the kit's transistors | 52.2, 54.2 and 50.8 min at tt, ss_cold and ff_hot with the extracted core, in the CI run named under Results; 50.5, 53.2 and 49.4 min with the schematic core in the CI run of commit fb67371 |
-| wakeup, whole IP with the slice control as an event model | 11.6, 12.0 and 11.2 min at tt, ss_cold and ff_hot with the extracted core; 10.7, 11.2 and 10.7 min with the schematic core |
+| tone, whole IP with the slice control on the kit's transistors | 35.4, 37.3 and 33.8 min at tt, ss_cold and ff_hot with the extracted core, in the CI run named under Results; 52.2, 54.2 and 50.8 min for the same simulations in the CI run of commit 60bb0a2; 50.5, 53.2 and 49.4 min with the schematic core in the CI run of commit fb67371 |
+| wakeup, whole IP with the slice control as an event model | 7.5, 7.6 and 7.1 min with the extracted core in the CI run named under Results; 11.6, 12.0 and 11.2 min in the CI run of commit 60bb0a2; 10.7, 11.2 and 10.7 min with the schematic core |
 | offset, one seed | 17 s |
 | window, one seed of four thresholds | about 20 s |
 | loop | 5 s |
 | startup, three cases | about 30 s |
 
-The budgets are 80 CPU minutes for the tone and 40 for the wake-up at every corner. The extracted
-core adds 2 to 4% to the tone and 5 to 8% to the wake-up, within the tenth that the merged
-extraction is meant to keep. The tone has 2,633 transistors, of which the slice control's kit cells
-are 1,442, and device evaluation takes about 91% of its time. A leaner gate netlist was sought and
-not found: the 28 flip-flops are 896 of the slice control's transistors, and the best synthesis
-script saved 1.8% (see `doc/design_notes.md`). CI prints nproc, its wall time and its total CPU time
-at its end: 55 minutes 25 seconds and 271.6 CPU minutes on eight cores for commit 60bb0a2. A machine
-with two cores would take about 136 minutes of wall time for the same work, past CI's limit of 120.
+The budgets are 80 CPU minutes for the tone and 40 for the wake-up at every corner. The same
+simulations took a third less CPU time in one CI run than in the one before it, so this machine's
+speed varies from run to run by more than the extraction costs. In the two runs closest in speed,
+the extracted core took 2 to 4% more than the schematic core in the tone and 5 to 8% more in the
+wake-up (CI runs of commits 60bb0a2 and fb67371), within the tenth that the merged extraction is
+meant to keep. The tone has 2,633 transistors, of which the slice control's kit cells are 1,442, and
+device evaluation takes about 91% of its time. A leaner gate netlist was sought and not found: the
+28 flip-flops are 896 of the slice control's transistors, and the best synthesis script saved 1.8%
+(see `doc/design_notes.md`). CI prints nproc, its wall time and its total CPU time at its end: 38
+minutes 9 seconds and 187.0 CPU minutes on eight cores for commit 0cb7d84, and 55 minutes 25 seconds
+and 271.6 CPU minutes for commit 60bb0a2. A machine with two cores would take between 94 and 136
+minutes of wall time for the same work, near or past CI's limit of 120.
 
 ## Open items
 
