@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 include syn/Makefile.inc
 
-all: netlists logic layout
+all: netlists logic
 
 # Netlist each leaf schematic, and the drawn core's extraction
 netlists: $(NETLISTS) layout

@@ -45,6 +45,7 @@ close $in
 # floating it makes the operating point singular, so it gets 1e15 ohm to vss.
 set wired {}
 set coupled {}
+set couplings {}
 foreach card $cards {
   set fields [regexp -all -inline {\S+} $card]
   switch -glob -- [lindex $fields 0] {
@@ -55,7 +56,10 @@ foreach card $cards {
         dict set wired $field 1
       }
     }
-    C* { foreach node [lrange $fields 1 2] { dict set coupled $node 1 } }
+    C* {
+      foreach node [lrange $fields 1 2] { dict set coupled $node 1 }
+      lappend couplings [join [lrange $fields 1 end]]
+    }
   }
 }
 set floating {}
@@ -66,10 +70,6 @@ foreach node [dict keys $coupled] {
 # Sort the capacitors by their nodes
 # Magic writes them in an order that changes from run to run, and the order moves the whole-IP
 # figures by up to half a dB through the solver's numerics.
-set couplings {}
-foreach card $cards {
-  if {[string match C* $card]} { lappend couplings [join [lrange [regexp -all -inline {\S+} $card] 1 end]] }
-}
 set couplings [lsort $couplings]
 set floating [lsort $floating]
 

@@ -7,10 +7,13 @@ proc core_paint {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Fill a rectangle with a via layer, inset to meet the enclosure of both metals
-proc core_vias {via x1 y1 x2 y2 {inset 0.5}} {
-    core_paint $via [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-        [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+# Fill a rectangle with a stack of via layers, inset to meet the enclosure of both metals
+proc core_vias {vias x1 y1 x2 y2 {dx 0.5} {dy ""}} {
+    if {$dy eq ""} { set dy $dx }
+    foreach via $vias {
+        core_paint $via [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
+            [expr {$x2 - $dx}] [expr {$y2 - $dy}]
+    }
 }
 
 # Label a port on a piece of metal drawn in the top cell
@@ -45,14 +48,6 @@ proc slices_strip_vias {center pitch nf first y1 y2} {
     for {set k $first} {$k <= $nf} {incr k 2} {
         set x [expr {$center + ($k - $nf / 2.0) * $pitch}]
         core_paint via1 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
-    }
-}
-
-# Fill an area with via arrays, inset for the metal end caps
-proc slices_stack {vias x1 y1 x2 y2} {
-    foreach via $vias {
-        core_paint $via [expr {$x1 + 0.2}] [expr {$y1 + 0.15}] \
-            [expr {$x2 - 0.2}] [expr {$y2 - 0.15}]
     }
 }
 
@@ -112,7 +107,7 @@ proc slices_slice {} {
     core_paint metal2 1.1 36.85 8.9 39.5
     slices_strip_vias $center $pitch 13 1 37.0 38.35
     core_paint via1 1.3 39.25 8.7 39.45
-    slices_stack via2 1.1 36.85 8.9 39.45
+    core_vias via2 1.1 36.85 8.9 39.45 0.2 0.15
 
     # collect the source node x on M2 bars
     core_paint metal2 1.1 34.65 8.9 36.25
@@ -129,7 +124,7 @@ proc slices_slice {} {
     core_paint metal2 1.1 25.0 8.9 26.6
     slices_strip_vias $center $pitch 13 0 25.1 26.5
     core_paint metal3 1.1 25.0 8.9 26.6
-    slices_stack {via2 via3} 1.1 25.0 8.9 26.6
+    core_vias {via2 via3} 1.1 25.0 8.9 26.6 0.2 0.15
 
     # run x and vdd on alternating M3 lines across the rows
     foreach x {2.0 6.0} {
@@ -173,7 +168,7 @@ proc slices_boost {} {
     core_paint metal2 1.2 25.0 7.8 26.6
     slices_strip_vias $center 0.88 7 0 25.1 26.5
     core_paint metal3 1.2 25.0 7.8 26.6
-    slices_stack {via2 via3} 1.2 25.0 7.8 26.6
+    core_vias {via2 via3} 1.2 25.0 7.8 26.6 0.2 0.15
 
     # drive the boost gate and ground the inverter nmos
     slices_gate_down 2.745 24.6 8.54
@@ -303,13 +298,6 @@ proc loop_drop {x l nf k w yc y} {
         [expr {$yc - $w / 2.0}]
 }
 
-# Stack vias from one metal to another over a box
-proc loop_stack {from to x1 y1 x2 y2} {
-    for {set level $from} {$level < $to} {incr level} {
-        core_paint via$level $x1 $y1 $x2 $y2
-    }
-}
-
 # Draw a substrate or well tap row with its metal1
 proc loop_taprow {kind x1 x2 y} {
     core_paint ${kind}subdiff $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
@@ -343,7 +331,7 @@ proc loop_draw {} {
     # Tap the substrate under the nmos row
     loop_taprow p 2.5 72 4.6
     foreach x {11 19 32 44 53 64 70} {
-        loop_stack 1 3 [expr {$x - 0.4}] 4.35 [expr {$x + 0.4}] 4.85
+        core_vias {via1 via2} [expr {$x - 0.4}] 4.35 [expr {$x + 0.4}] 4.85 0
     }
 
     # Place the discharge device, drain up to the rail
@@ -414,8 +402,8 @@ proc loop_draw {} {
     loop_taprow n 3.0 86.0 34.7
     foreach x {6 14 22 30 45 52 56 64 70 78 84} {
         foreach y {17.7 34.7} {
-            loop_stack 1 4 [expr {$x - 0.4}] [expr {$y - 0.25}] \
-                [expr {$x + 0.4}] [expr {$y + 0.25}]
+            core_vias {via1 via2 via3} [expr {$x - 0.4}] [expr {$y - 0.25}] \
+                [expr {$x + 0.4}] [expr {$y + 0.25}] 0
         }
     }
 
@@ -434,8 +422,8 @@ proc loop_draw {} {
             }
         }
         foreach x {6 14 22 30} {
-            loop_stack 2 4 [expr {$x - 0.4}] [expr {$bottom + 0.1}] \
-                [expr {$x + 0.4}] [expr {$bottom + 1.5}]
+            core_vias {via2 via3} [expr {$x - 0.4}] [expr {$bottom + 0.1}] \
+                [expr {$x + 0.4}] [expr {$bottom + 1.5}] 0
         }
         foreach x $vss_cols {
             core_paint via2 [expr {$x + 0.1}] $y [expr {$x + 1.4}] [expr {$y + 1.8}]
@@ -459,7 +447,7 @@ proc loop_draw {} {
     core_paint via1 43.125 30.6 43.385 31.2
     core_paint via2 39.05 30.65 39.55 31.15
     core_paint metal1 42.75 32.545 43.35 33.6
-    loop_stack 1 3 42.8 33.1 43.3 33.55
+    core_vias {via1 via2} 42.8 33.1 43.3 33.55 0
     core_paint metal3 42.75 33.0 43.35 93.05
     core_paint via2 42.8 92.6 43.3 93.0
 
@@ -481,10 +469,10 @@ proc loop_draw {} {
         }
     }
     foreach x {44 52 56 64 70 78} {
-        loop_stack 2 4 [expr {$x - 0.4}] 19.4 [expr {$x + 0.4}] 20.8
+        core_vias {via2 via3} [expr {$x - 0.4}] 19.4 [expr {$x + 0.4}] 20.8 0
     }
     core_paint metal1 59.8 24.045 60.4 24.9
-    loop_stack 1 3 59.85 24.4 60.35 24.85
+    core_vias {via1 via2} 59.85 24.4 60.35 24.85 0
     core_paint via2 59.85 21.4 60.35 22.1
     core_paint via2 48.05 22.7 48.55 23.4
 
@@ -502,7 +490,7 @@ proc loop_draw {} {
     core_paint metal2 5.3 37.6 5.7 86.45
     core_paint metal2 4.07 $top 5.7 86.45
     core_paint metal2 6.57 36.0 7.43 37.97
-    loop_stack 2 4 6.6 36.05 7.4 36.6
+    core_vias {via2 via3} 6.6 36.05 7.4 36.6 0
     core_paint metal2 6.57 $top 9.93 87.95
     core_paint metal2 9.07 37.6 12.43 37.97
     core_paint metal2 11.57 $top 14.93 86.45
@@ -559,10 +547,10 @@ proc loop_draw {} {
     core_paint metal1 99.115 91.45 99.375 [expr {$yp - 0.5}]
     core_paint metal1 103.615 91.45 103.875 [expr {$yq - 0.25}]
     core_paint metal1 97.0 91.45 98.6 91.95
-    loop_stack 1 3 97.05 91.5 97.55 91.9
+    core_vias {via1 via2} 97.05 91.5 97.55 91.9 0
     core_paint metal3 97.0 91.45 97.6 97.5
     core_paint metal1 104.7 91.45 109.5 91.95
-    loop_stack 1 3 108.1 91.5 109.4 91.9
+    core_vias {via1 via2} 108.1 91.5 109.4 91.9 0
     core_paint metal3 108.0 0 109.5 91.95
     core_paint metal2 42.75 92.76 104.385 93.05
     core_paint via1 104.125 92.725 104.385 93.085
@@ -572,7 +560,7 @@ proc loop_draw {} {
     core_paint metal1 103.8 93.295 104.2 94.8
     core_paint metal1 99.3 94.5 106.9 94.8
     core_paint metal1 106.3 94.4 106.9 94.9
-    loop_stack 1 3 106.35 94.45 106.85 94.85
+    core_vias {via1 via2} 106.35 94.45 106.85 94.85 0
     core_paint metal3 106.3 6.4 106.9 94.9
 
     # Label the ports
@@ -663,8 +651,7 @@ proc core_draw {} {
     # Bring vss up to the bottom plates at both ends
     foreach {x1 x2} [list 0.5 5.5 [expr {$right - 5.5}] [expr {$right - 0.5}]] {
         core_paint metal4 $x1 0.5 $x2 5.5
-        core_vias via3 $x1 0.5 $x2 5.5
-        core_vias via4 $x1 0.5 $x2 5.5
+        core_vias {via3 via4} $x1 0.5 $x2 5.5
         core_paint metal5 $x1 0.5 $x2 [expr {$base + 10}]
     }
 
