@@ -6,7 +6,8 @@ BUILD := build
 CELLS := ladder comparator encoder sa_core window bias clock
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists logic layout plots-layout test tone signoff crossed crossed-short crossed-wakeup clean
+.PHONY: all netlists logic layout plots-layout test tone signoff crossed crossed-short crossed-wakeup clean \
+  model-parameters linearity spectrum
 
 include syn/Makefile.inc
 
@@ -59,6 +60,33 @@ tone: all
 # Every configuration, as CI runs it
 signoff: all
 	signoff run signoff/rind_flash.toml
+
+# Long records on the real-number model, outside CI
+# The model's parameters come from the model_corners bench at tt, and the comparators' mismatch
+# from the offset bench's sigma at tt.
+MODEL := $(BUILD)/model
+MODEL_PARAMETERS := $(MODEL)/tt/spec/model_corners/tt/rind_flash_model.par
+
+model-parameters: all
+	@mkdir -p $(MODEL)
+	signoff sim signoff/rind_flash.toml model_corners --corner tt --out $(MODEL)/tt > $(MODEL)/tt.log 2>&1 \
+	  || { tail -20 $(MODEL)/tt.log; exit 1; }
+	@grep -E '^model_corners|^row' $(MODEL)/tt.log || true
+
+$(MODEL)/offset/spec/values.csv: all
+	@mkdir -p $(MODEL)
+	signoff sim signoff/rind_flash.toml offset --corner tt --out $(MODEL)/offset > $(MODEL)/offset.log 2>&1 \
+	  || { tail -20 $(MODEL)/offset.log; exit 1; }
+
+$(MODEL_PARAMETERS):
+	$(MAKE) model-parameters
+
+linearity: $(MODEL_PARAMETERS) $(MODEL)/offset/spec/values.csv
+	python3 -m model.linearity $(MODEL_PARAMETERS) --sigma-from $(MODEL)/offset/spec/values.csv \
+	  --out $(MODEL)/linearity
+
+spectrum: $(MODEL_PARAMETERS)
+	python3 -m model.spectrum $(MODEL_PARAMETERS) --out $(MODEL)/spectrum
 
 # Short benches at the crossed corners, outside CI
 # The whole-IP wake-up runs at the crossing where the slices are strongest and the boost and the

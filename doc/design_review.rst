@@ -359,3 +359,30 @@ The plan for drawing sa_core was read before the layout was drawn. The numbering
        own drain and source stripes.
      - the loop bench's cp_ff on the extracted core beside the schematic's (README); attenuation
        rows on the extracted core
+
+Review of the schematic against the ideal quantizer
+---------------------------------------------------
+
+The tone's codes were read against an ideal quantizer of the same record. The numbering follows
+on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The tone never gives code 0 or 15 at any corner, where an ideal quantizer of the same
+       record gives 7 or 8 of each, so near Nyquist the end thresholds lie at least 4.9 mV beyond
+       +/-262.5 mV, or the comparators see an input 1.8% smaller than the source's.
+     - low
+     - None needed for the SNDR row. The converter's DC staircases put the end thresholds 2 to 7
+       mV outside +/-262.5 mV at every corner, of which the ladder's end taps give about 1.3 mV
+       at tt; the pins see 99.9% of the source near Nyquist, and the comparators' input low-pass
+       takes about 1% more. The full scale at DC and near Nyquist is given in the README.
+     - the model benches' DC thresholds and input lag at every corner; the model bench's
+       amplitude at the pins in the transistor tone at tt

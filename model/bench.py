@@ -1,0 +1,219 @@
+"""Model benches: block runs at the corner, the real-number model, and its agreement at tt"""
+
+import argparse
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+from measure.bench import report
+from measure.tone import COLUMNS as TONE_COLUMNS, measure as measure_tone
+from measure.waveform import MeasurementError, read_table, rising_edges
+
+from . import converter, parameters, window
+from .figures import tone, wakeup
+from .run import compile_model, run_model, tool
+from .spice import ROOT, compose, environment, simulate, table
+
+TONE_SHARE = 0.891251
+TONE_BIN = 63
+TONE_POINTS = 128
+TONE_PHASE = 17
+RECORD = 128
+WAKE_CODE = 12
+HELD = 16
+
+
+def corner():
+    """The corner's supply and references from signoff's environment."""
+    values = {}
+    for name in ("VDD", "VREFP", "VREFN", "VCM"):
+        text = os.environ.get(f"SIGNOFF_{name}")
+        if text is None:
+            raise MeasurementError(f"SIGNOFF_{name} is not set: run the model bench through signoff")
+        values[name.lower()] = float(text)
+    return values
+
+
+def block_runs(folder, env, supply):
+    """Run every block of the model at this corner, and write its parameter file."""
+    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    values = {"supply_nominal": supply["vdd"]}
+
+    # Converter on a held rail
+    place = folder / "converter"
+    place.mkdir(parents=True, exist_ok=True)
+    (place / "converter_input.inc").write_text(converter.stimulus(supply["vrefp"], supply["vrefn"], supply["vcm"]))
+    simulate("benches/model_converter.sp", place, header, netlist)
+    values.update(converter.parameters(table(place / "converter.dat"), supply["vrefp"], supply["vrefn"]))
+
+    # Slices, bleed loop and bias
+    place = folder / "core"
+    log = simulate("benches/model_core.sp", place, header, netlist)
+    values.update(parameters.core(place, log))
+
+    # Window: thresholds by the window bench's own bisection, then its charge and lag
+    thresholds = simulate("benches/window.sp", folder / "window_thresholds", header, netlist)
+    place = folder / "window"
+    place.mkdir(parents=True, exist_ok=True)
+    (place / "window_input.inc").write_text(window.stimulus(supply["vdd"]))
+    simulate("benches/model_window.sp", place, header, netlist)
+    values.update(parameters.window(place, thresholds, window.plan, window.boundary))
+
+    # Slice control on the kit's transistors, its toggles from the RTL
+    place = folder / "logic"
+    place.mkdir(parents=True, exist_ok=True)
+    rows = parameters.logic_stimulus()
+    (place / "logic_input.inc").write_text(parameters.logic_sources(rows, supply["vdd"]))
+    (place / "logic_input.txt").write_text("".join(" ".join(map(str, row)) + "\n" for row in rows))
+    toggles = control_toggles(place)
+    simulate("benches/model_logic.sp", place, header, netlist)
+    values.update(parameters.logic(place, toggles))
+
+    path = folder / "rind_flash_model.par"
+    parameters.write(path, values)
+    print(f"model: parameters in {path}", flush=True)
+    return path, values
+
+
+def control_toggles(place):
+    """Flops of the slice control toggled at each edge of the stimulus, from the RTL in Icarus."""
+    image = place / "control.vvp"
+    built = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), str(ROOT / "model" / "control_tb.sv"),
+                            str(ROOT / "rtl" / "slice_ctrl.sv")], capture_output=True, text=True)
+    if built.returncode != 0:
+        raise MeasurementError(f"iverilog failed on the toggle bench:\n{built.stderr}")
+    result = subprocess.run([tool("vvp"), "-n", str(image), f"+stimulus={place / 'logic_input.txt'}"],
+                            capture_output=True, text=True)
+    toggles = [int(line.split()[2]) for line in result.stdout.splitlines() if line.startswith("toggles ")]
+    if result.returncode != 0 or len(toggles) != len(parameters.logic_stimulus()):
+        raise MeasurementError(f"the toggle bench failed:\n{result.stdout[-1000:]}{result.stderr}")
+    return toggles
+
+
+def model_tone(image, folder, supply, name, **options):
+    """The tone bench's tone on the model: 128 cycles at -1 dBFS after ready."""
+    common = {key: supply[key] for key in ("vdd", "vrefp", "vrefn", "vcm")}
+    records = run_model(image, folder / f"{name}.dat", dict(
+        common, mode="tone", amplitude=TONE_SHARE * (supply["vrefp"] - supply["vrefn"]), bin=TONE_BIN,
+        points=TONE_POINTS, phase=TONE_PHASE, after=RECORD + 3, **options))
+    figures, codes = tone(records, RECORD, TONE_BIN, supply["vdd"])
+    print(f"{name} codes: " + " ".join(map(str, codes)), flush=True)
+    return figures
+
+
+def model_cases(image, folder, supply):
+    """The tone, a wake-up from reset and a wake-up with a held count of 16, on the model."""
+    common = {key: supply[key] for key in ("vdd", "vrefp", "vrefn", "vcm")}
+    lsb = 2 * (supply["vrefp"] - supply["vrefn"]) / 16
+    figures = model_tone(image, folder, supply, "model_tone")
+    level = (WAKE_CODE - 7.5) * lsb
+    first = wakeup(run_model(image, folder / "model_wakeup.dat", dict(common, mode="dc", level=level, cycles=110)))
+    held = wakeup(run_model(image, folder / "model_held.dat", dict(common, mode="dc", level=level, cycles=140,
+                                                                      held=HELD)))
+    figures.update({
+        "wakeup_cycles": max(first["cycles"], held["cycles"]),
+        "wakeup_reset_cycles": first["cycles"],
+        "wakeup_held_cycles": held["cycles"],
+        "wakeup_reset_count": first["count"],
+        "wakeup_held_count": held["count"],
+        "wakeup_code_error_lsb": max(abs(first["settled"] - WAKE_CODE), abs(held["settled"] - WAKE_CODE)),
+    })
+    return figures
+
+
+def transistor_tone(folder, env):
+    """Start the tone bench's deck on the kit's transistors, with the comparators' input pins saved."""
+    place = folder / "transistor_tone"
+    place.mkdir(parents=True, exist_ok=True)
+    deck = (ROOT / "benches" / "tone.sp").read_text()
+    written = "wrdata tone.dat clk ready vin "
+    if deck.count(written) != 1 or deck.count("let vin = v(sigp) - v(sign)") != 1:
+        raise MeasurementError("benches/tone.sp no longer writes its record as the model bench expects")
+    deck = deck.replace(written, written + "vpin ").replace(
+        "let vin = v(sigp) - v(sign)", "let vin = v(sigp) - v(sign)\nlet vpin = v(inp) - v(inn)")
+    deck = deck.replace(".save v(clk) ", ".save v(inp) v(inn) v(clk) ")
+    source = place / "tone_source.sp"
+    source.write_text(deck)
+    (place / "tone.sp").write_text(compose(source, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+    print(f"model: transistor tone in {place}", flush=True)
+    log = open(place / "tone.log", "w")
+    return place, subprocess.Popen(["ngspice", "-b", "tone.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+
+
+def tone_amplitude(time, signal, frequency, start, stop):
+    """Peak amplitude of a sine of known frequency fitted to signal between start and stop."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError("the fit's window lies outside the record")
+    instants = np.linspace(start, stop, 4096)
+    values = np.interp(instants, time, signal)
+    phase = 2 * np.pi * frequency * instants
+    design = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
+    (sine, cosine, _), *_ = np.linalg.lstsq(design, values, rcond=None)
+    return float(np.hypot(sine, cosine))
+
+
+def transistor_figures(place, process, supply):
+    """Wait for the transistor tone and measure it as the tone bench does, with the pins' amplitude."""
+    if process.wait() != 0:
+        raise MeasurementError(f"the transistor tone failed; see {place / 'tone.log'}")
+    columns = read_table(place / "tone.dat", TONE_COLUMNS + ["vpin"])
+    figures, _ = measure_tone(columns, supply["vrefp"], supply["vrefn"], supply["vdd"])
+    time = columns["time"]
+    edges = rising_edges(time, columns["clk"], supply["vdd"] / 2)
+    first = figures["ready_cycle"]
+    start, stop = edges[first], edges[first + RECORD]
+    frequency = TONE_BIN / TONE_POINTS / np.median(np.diff(edges))
+    figures["pin_amplitude_ratio"] = (tone_amplitude(time, columns["vpin"], frequency, start, stop)
+                                      / tone_amplitude(time, columns["vin"], frequency, start, stop))
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Model benches")
+    parser.add_argument("bench", choices=["model", "corners"])
+    options = parser.parse_args()
+    process = None
+    try:
+        env = environment()
+        supply = corner()
+        folder = env["SIGNOFF_DIR"]
+        if options.bench == "model":
+            place, process = transistor_tone(folder, env)
+        parameter_file, values = block_runs(folder, env, supply)
+        image = compile_model(folder, parameter_file)
+        figures = model_cases(image, folder, supply)
+        lsb = 2 * (supply["vrefp"] - supply["vrefn"]) / 16
+        figures["threshold_low_end_mv"] = (-7 * lsb + values["threshold_offset"][0]) * 1e3
+        figures["threshold_high_end_mv"] = (7 * lsb + values["threshold_offset"][14]) * 1e3
+        omega = 2 * np.pi * TONE_BIN / TONE_POINTS / 5e-9
+        figures["input_gain_at_tone"] = 1 / np.sqrt(1 + (omega * values["input_lag"]) ** 2)
+        figures["input_lag_ps"] = values["input_lag"] * 1e12
+        figures["aperture_ps"] = values["aperture"] * 1e12
+        for name, value in figures.items():
+            report(name, value)
+        if options.bench == "model":
+            # Compare at the transistors' count
+            # Where the count search stops depends on samples within a millivolt or two of the lower
+            # inner threshold, in the model as on the transistors, so the model's tone is run again
+            # with its count held at the one that the transistor tone reached.
+            transistor = transistor_figures(place, process, supply)
+            for name in ("attenuation_db", "sndr_db", "supply_charge_rms_fc", "supply_power_mw", "count_at_ready",
+                         "rail_deviation_mv", "rail_rest_mv", "pin_amplitude_ratio"):
+                report(f"transistor_{name}", transistor[name])
+            held = model_tone(image, folder, supply, "model_tone_held", count=transistor["count_at_ready"])
+            for name in ("attenuation_db", "sndr_db", "supply_charge_rms_fc", "supply_power_mw", "count_at_ready",
+                         "rail_deviation_mv", "rail_rest_mv"):
+                report(f"held_{name}", held[name])
+            report("attenuation_error_db", abs(held["attenuation_db"] - transistor["attenuation_db"]))
+    except MeasurementError as error:
+        print(f"Error: model bench: {error}", flush=True)
+        if process is not None and process.poll() is None:
+            process.kill()
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,182 @@
+"""Converter parameters: thresholds, charge per code, current shape, input lag and aperture"""
+
+import numpy as np
+
+from measure.waveform import MeasurementError, cycle_charge, rising_edges
+
+PERIOD = 5e-9
+FIRST_EDGE = PERIOD / 2
+HOLD = 2
+TONE_BIN = 23
+TONE_POINTS = 48
+TONE_SHARE = 0.891251
+STEP_MIDDLE = 2e-3
+SPAN_MIDDLE = 5
+STEP_END = 1.5e-3
+SPAN_END = 9
+SHAPE_BINS = 20
+
+
+def plan(vrefp, vrefn):
+    """Differential input of each cycle, and the segment that it belongs to.
+
+    First each code's centre for HOLD cycles, then a coherent near-Nyquist tone at -1 dBFS, then a
+    staircase across each threshold, finer and wider at the two ends, which set the full scale.
+    """
+    lsb = 2 * (vrefp - vrefn) / 16
+    cycles = []
+    for code in range(16):
+        cycles += [("centre", code, (code - 7.5) * lsb)] * HOLD
+    amplitude = TONE_SHARE * (vrefp - vrefn)
+    for sample in range(TONE_POINTS):
+        cycles.append(("tone", sample, None))
+    for threshold in range(1, 16):
+        span, size = (SPAN_END, STEP_END) if threshold in (1, 15) else (SPAN_MIDDLE, STEP_MIDDLE)
+        for step in range(-span, span + 1):
+            cycles.append(("stair", threshold, (threshold - 8) * lsb + step * size))
+    return cycles, amplitude
+
+
+def stimulus(vrefp, vrefn, vcm):
+    """PWL of the held levels and of the tone's gate, each changing at a falling edge.
+
+    The deck adds the gated tone to the levels in a behavioural source, so that the tone needs no
+    breakpoints of its own.
+    """
+    cycles, amplitude = plan(vrefp, vrefn)
+    levels, gate = [], []
+    for index, (segment, _, value) in enumerate(cycles):
+        start, stop = index * PERIOD + (50e-12 if index else 0.0), (index + 1) * PERIOD
+        held = 0.0 if segment == "tone" else value
+        levels += [(start, held), (stop, held)]
+        gate += [(start, float(segment == "tone")), (stop, float(segment == "tone"))]
+    lines = []
+    for name, points in (("vlevel level 0", levels), ("vgate gate 0", gate)):
+        words = " ".join(f"{time:.6e} {value:.7f}" for time, value in points)
+        lines.append(f"{name} pwl({words})")
+    lines.append(f".param cycles={len(cycles)} tone_start={start_of_tone(cycles)} tone_amplitude={amplitude}")
+    lines.append(f".param tone_frequency={TONE_BIN / TONE_POINTS / PERIOD} vcommon={vcm}")
+    return "\n".join(lines) + "\n"
+
+
+def start_of_tone(cycles):
+    return next(index for index, (segment, _, _) in enumerate(cycles) if segment == "tone") * PERIOD
+
+
+def decisions(columns, edges, read=0.75):
+    """Each comparator's decision of the sample at each edge, read late in its cycle, as 0 or 1."""
+    instants = edges + read * PERIOD
+    rail = 0.9
+    return np.array([np.interp(instants, columns["time"], columns[f"v(xconv.q{k})"]) > rail / 2
+                     for k in range(1, 16)]).astype(int)
+
+
+def low_pass(time, signal, lag):
+    """First-order low-pass of a waveform, exact for a signal linear between its points."""
+    if lag <= 0:
+        return signal.copy()
+    out = np.empty_like(signal)
+    out[0] = signal[0]
+    for index in range(1, time.size):
+        step = time[index] - time[index - 1]
+        decay = np.exp(-step / lag)
+        slope = (signal[index] - signal[index - 1]) / step
+        out[index] = signal[index] - lag * slope + (out[index - 1] - signal[index - 1] + lag * slope) * decay
+    return out
+
+
+def parameters(columns, vrefp, vrefn):
+    """Charge per code, current shape, clock charge, DC thresholds, input lag and aperture."""
+    cycles, _ = plan(vrefp, vrefn)
+    time = columns["time"]
+    edges = rising_edges(time, columns["clk"], 0.5 * columns["clk"].max())
+    if edges.size < len(cycles) + 1:
+        raise MeasurementError(f"the converter run holds {edges.size} edges, {len(cycles) + 1} are needed")
+    edges = edges[:len(cycles) + 1]
+    rail_current = -columns["rail_current"]
+    charge = cycle_charge(time, rail_current, edges)
+    supply = cycle_charge(time, columns["supply_current"], edges)
+    states = decisions(columns, edges[:-1])
+    lsb = 2 * (vrefp - vrefn) / 16
+    values = {}
+
+    # Charge and shape of each code's steady cycle
+    steady = [index for index, (segment, code, _) in enumerate(cycles)
+              if segment == "centre" and index + 1 < len(cycles) and cycles[index - 1][:2] == ("centre", code)]
+    codes = [cycles[index][1] for index in steady]
+    if sorted(codes) != list(range(16)):
+        raise MeasurementError("the run lacks a steady cycle of some code")
+    values["code_charge"] = np.array([charge[steady[codes.index(code)]] for code in range(16)])
+
+    # Charge of each comparator that changes its decision, fitted over the tone's cycles
+    # A decision that flips draws its latch's and the encoder's switching charge on top of the
+    # steady charge of its code, and near Nyquist most of them flip in every cycle.
+    tone = [index for index, (segment, _, _) in enumerate(cycles) if segment == "tone"][1:]
+    code = states.sum(axis=0)
+    flips = np.abs(code[tone] - code[np.array(tone) - 1])
+    extra = charge[tone] - values["code_charge"][code[tone]]
+    if flips.max() < 4:
+        raise MeasurementError("the tone's decisions flip too little to fit their charge")
+    values["toggle_charge"] = float(np.sum(flips * extra) / np.sum(flips * flips))
+    values["converter_rail"] = 0.9
+    bins = np.linspace(0, PERIOD, SHAPE_BINS + 1)
+    shape = np.zeros(SHAPE_BINS)
+    for index in steady:
+        shape += cycle_charge(time, rail_current, edges[index] + bins)
+    values["current_shape"] = shape / shape.sum()
+    values["clock_charge"] = float(np.mean(supply[steady]))
+
+    # DC thresholds from the staircases
+    # A threshold that lies outside its staircase is bracketed by the codes' centres instead, within
+    # half an LSB, and said so.
+    centres = np.array([cycles[index][2] for index in steady])
+    offsets = []
+    for threshold in range(1, 16):
+        rows = [index for index, (segment, which, _) in enumerate(cycles) if segment == "stair" and which == threshold]
+        levels = np.array([cycles[index][2] for index in rows])
+        high = states[threshold - 1, rows]
+        if not high[0] and high[-1] and np.all(np.diff(high) >= 0):
+            first = int(np.argmax(high))
+            middle = (levels[first - 1] + levels[first]) / 2
+        else:
+            order = np.argsort(centres)
+            coarse = states[threshold - 1, np.array(steady)[order]]
+            if coarse[0] or not coarse[-1] or np.any(np.diff(coarse) < 0):
+                raise MeasurementError(f"comparator {threshold} does not cross once over the codes' centres")
+            first = int(np.argmax(coarse))
+            middle = (centres[order][first - 1] + centres[order][first]) / 2
+            print(f"model: comparator {threshold} crosses outside its staircase, near "
+                  f"{(middle - (threshold - 8) * lsb) * 1e3:+.1f} mV from ideal", flush=True)
+        offsets.append(middle - (threshold - 8) * lsb)
+    values["threshold_offset"] = np.array(offsets)
+    taps = [float(np.mean(np.interp(edges[steady], time, columns[f"v(xconv.t{tap})"]))) for tap in (1, 15)]
+    print(f"model: end thresholds {offsets[0] * 1e3:+.1f} and {offsets[-1] * 1e3:+.1f} mV from ideal, end taps "
+          f"{(taps[0] - vrefn - (vrefp - vrefn) / 16) * 1e3:+.2f} and {(taps[1] - vrefp + (vrefp - vrefn) / 16) * 1e3:+.2f} "
+          f"mV from ideal", flush=True)
+
+    # Input lag and aperture from the tone's decisions against the DC thresholds
+    tone = [index for index, (segment, _, _) in enumerate(cycles) if segment == "tone"]
+    thresholds = (np.arange(1, 16) - 8) * lsb + values["threshold_offset"]
+    grid = np.arange(0, 1.0e-9 + 1e-15, 10e-12)
+    uniform = np.arange(edges[tone[0]] - 5e-9, edges[tone[-1]] + 2e-9, 10e-12)
+    vin = np.interp(uniform, time, columns["vin"])
+    scores = []
+    for lag in np.arange(0, 0.8e-9 + 1e-15, 20e-12):
+        seen = low_pass(uniform, vin, lag) if lag else vin
+        for delay in grid:
+            sampled = np.interp(edges[tone] + delay, uniform, seen)
+            predicted = (sampled[None, :] > thresholds[:, None]).astype(int)
+            scores.append((int(np.sum(predicted != states[:, tone])), lag, delay))
+
+    # Take the middle of the region that misses fewest decisions
+    misses = min(score[0] for score in scores)
+    region = [(lag, delay) for count, lag, delay in scores if count == misses]
+    lag = float(np.median([lag for lag, _ in region]))
+    lags = np.array(sorted({lag for lag, _ in region}))
+    lag = float(lags[np.argmin(np.abs(lags - lag))])
+    delay = float(np.median([delay for other, delay in region if other == lag]))
+    values["input_lag"] = max(float(lag), 1e-12)
+    values["aperture"] = float(delay)
+    print(f"model: input lag {lag * 1e12:.0f} ps, aperture {delay * 1e12:.0f} ps, "
+          f"{misses} of {states[:, tone].size} tone decisions missed", flush=True)
+    return values

@@ -1,0 +1,87 @@
+"""Block runs of the model bench in ngspice"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from measure.waveform import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[1]
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+CELLS = ("ladder", "comparator", "encoder", "sa_core", "window", "bias", "clock")
+OWN_CELL = re.compile(r"^\.include\s+build/netlist/(%s)\.spice\s*$" % "|".join(CELLS), re.I)
+ECHO = re.compile(r"^(\w+) = (\S+)$", re.M)
+ERROR = re.compile(r"^(error|.*\berror:)", re.I | re.M)
+
+
+def environment():
+    """The signoff header and netlist of this run, from the command bench's environment."""
+    names = {}
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        value = os.environ.get(key)
+        if not value:
+            raise MeasurementError(f"{key} is not set: run the model bench through signoff")
+        names[key] = Path(value)
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not names[key].is_file():
+            raise MeasurementError(f"{names[key]}: no such file")
+    return names
+
+
+def compose(deck, header, netlist):
+    """A deck with the project's own cell includes replaced by signoff's header and netlist."""
+    lines = Path(deck).read_text().splitlines()
+    body = [line for line in lines[1:] if not OWN_CELL.match(line.strip())]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".include {STDCELLS}"] + body) + "\n"
+
+
+def simulate(deck, folder, header, netlist, timeout=3600):
+    """Run one deck in its own folder, and return the log with its echoed figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = Path(deck).stem
+    (folder / f"{name}.sp").write_text(compose(ROOT / deck, header, netlist))
+    print(f"model: {name} in {folder}", flush=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"{name}: ngspice ran past {timeout} s") from None
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or ERROR.search(log):
+        tail = "\n".join(log.splitlines()[-15:])
+        raise MeasurementError(f"{name}: ngspice failed (exit {result.returncode})\n{tail}")
+    return log
+
+
+def echoed(log, name):
+    """A figure that a deck echoed as 'name = value'."""
+    values = [value for key, value in ECHO.findall(log) if key == name]
+    if len(values) != 1:
+        raise MeasurementError(f"the deck echoed {name} {len(values)} times")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise MeasurementError(f"{name} = {values[0]!r} is not a number") from None
+
+
+def table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: no data")
+    names = [name.lower() for name in lines[0].split()]
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unreadable value ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names) or not np.all(np.isfinite(rows)):
+        raise MeasurementError(f"{path}: rows of unequal length or values not finite")
+    return {name: rows[:, column] for column, name in enumerate(names)}

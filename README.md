@@ -57,6 +57,10 @@ to a data converter.
 | bias_startup | 100 ns | 44.7 ns | 81.3 ns | 24.2 ns | extracted core |
 | window thresholds, sigma of 30 seeds: outer lo, outer hi, inner lo, inner hi | 1 mV | 0.59, 0.78, 0.59, 0.79 mV | 0.56, 0.72, 0.55, 0.72 mV | 0.66, 0.90, 0.67, 0.93 mV | schematic |
 | window thresholds, worst distance from nominal over 30 seeds | 3 mV | 1.66 mV | 1.73 mV | 2.40 mV | schematic |
+| model_agreement: the model's attenuation at the transistor tone's count, against the transistors' | 3 dB | 0.75 dB (32.5 against 33.3 dB at a count of 12) | | | model and extracted core |
+| model: attenuation over the tone, and the count at ready | 26 dB or more | 45.9 dB (14) | 27.2 dB (14) | 48.1 dB (11) | model |
+| model: SNDR over the tone | 21 dB or more | 24.7 dB | 24.5 dB | 24.6 dB | model |
+| model: wake-up, larger of one from reset and one with a held count of 16 | 80 cycles | 60 (46, 60) | 58 (58, 51) | 77 (49, 77) | model |
 
 Every figure above comes from the run of `.ci/run` in a clean clone of commit 0cb7d84 with an
 empty HOME (eight cores, wall time 38 min 9 s, 187.0 CPU minutes), which ended SIGNOFF OPEN with
@@ -94,8 +98,9 @@ doubled gave 1.35 mV at ff_hot and 6.65 slices at most at ss_cold (`doc/design_n
 
 The correlation is a stretch row, which gates nothing: at ff_hot it is above 0.1, and below the
 95th percentile of the same record with its codes shuffled, so over 128 cycles it is within what
-chance gives. No figure comes from the real-number model, which does not exist yet. The rows that
-are not met, and the parts that are not built, are listed in `signoff/pending`, which CI prints.
+chance gives. The rows marked "model" come from the real-number model with parameters from block
+runs at each corner (see Real-number model). The rows that are not met, and the parts that are not
+built, are listed in `signoff/pending`, which CI prints.
 
 ## Wake-up budget
 
@@ -142,6 +147,83 @@ held through the record, and the rail's mean at the window's sampling instants.
 The dip stays below 15 mV at every corner, so the lower thresholds stay at 0.889 V (outer) and
 0.897 V (inner), and the budget closes within 20 mV of 0.90 V.
 
+## Real-number model
+
+`model/rind_flash_model.sv` models the whole IP for a chip's simulations. It has the IP's ports,
+with inp, inn, refp, refn and vdd as reals, and one more output, `supply_charge`, the charge drawn
+from the supply pin in the cycle that ended at the last rising edge of clk. It instantiates
+`rtl/slice_ctrl.sv` unchanged, so its control is the product's own. It reads the parameters of one
+corner from a text file (`PARAMETERS`, one line a parameter: name, count, values), and it can draw
+a random offset for each comparator (`OFFSET_SIGMA` in volts and `SEED`). It runs in Icarus Verilog
+(`iverilog -g2012`) and builds and runs in Verilator 5 with `--binary --timing`; the model benches
+and the long records use Icarus.
+
+The model integrates the rail in steps of 25 ps. Each equation takes its parameters from a block
+run that the model bench makes at the corner through signoff's header and netlist, so that the
+extracted core is the one characterised:
+
+| Part | Equation | Block run (deck) |
+|---|---|---|
+| slices | I = N I_slice(V) s(t - t_pd), N from the slice control's enables | core with the bias, rail forced: DC sweep with all slices on and off; start-up after pd falls (`benches/model_core.sp`) |
+| boost | I_boost(V) during CHARGE | the same deck, boost alone |
+| OTA and divider | I_held(V) drawn from the rail | the same deck, bleed held |
+| bleed | d ln I_b / dt = (ln max(I_static(V), I_floor) - ln I_b) / tau_b; I_b = 0 while held | the same deck: DC sweep with the loop released (I_static); the rail's admittance from 10 kHz to 120 MHz fitted with C_rail and one pole (tau_b); the drain of a 1.13 V rail after CHARGE fitted for I_floor |
+| rail | C_rail dV/dt = I_slices + I_boost - I_held - I_b - G_div V - I_conv | G_div, the window divider's load, from the window deck |
+| converter | Q[n] = (Q_code[c_n] + q_flip abs(c_n - c_n-1)) V / 0.9, spread over the cycle by a measured shape of 20 bins | converter and clock block on a held 0.90 V rail, with the tone bench's code loads: two cycles at each code's centre, a coherent near-Nyquist tone (`benches/model_converter.sp`) |
+| comparators | decision at t_edge + t_ap of the input through a low-pass tau_in, against (k - 8)(refp - refn) / 8 + dV_k + offset_k | the same deck: a staircase across each threshold (dV_k), and the tone's 720 decisions (tau_in and t_ap) |
+| encoder | three-input majority, one-hot top, registered at the next edge | none |
+| window | lo and hi at the falling edge, from the rail through a lag tau_w, against its four thresholds chosen by outer | the window bench's own bisection (`benches/window.sp`); a rail step for tau_w (`benches/model_window.sp`) |
+| supply | Q_supply[n] = integral of (I_slices + I_boost + I_bias) dt - C_p(N) dV + Q_window(V, outer) + Q_logic + Q_clock | C_p from the core deck's admittance from the rail to the core's and the bias's supply, all slices on and off; Q_window from a 1 mV staircase of the rail at each setting of outer; Q_clock from the converter deck |
+| slice control's charge | Q_logic = Q_quiet + q_flop (flops toggled at the edge) | the gate netlist on the kit's transistors through a wake-up, a step and a quiet spell (`benches/model_logic.sp`), with the toggles of the RTL on the same inputs (`model/control_tb.sv`) |
+
+`model/rind_flash_tb.sv` runs the model on the tone bench's tone, on a DC input, or on a ramp, and
+writes one record a cycle. `python3 -m model.bench corners` (bench `model_corners`, every corner)
+makes the block runs, writes `rind_flash_model.par` in its run folder and runs three cases: the
+tone, a wake-up from reset and a wake-up with a count of 16 held into it, both with a DC input in
+the middle of code 12. `python3 -m model.bench model` (bench `model`, at tt) makes the same runs
+and, beside them, the tone bench's own deck on the kit's transistors with the slice control's gate
+netlist, and prints the distance between the two attenuations (`model.attenuation_error_db`).
+
+The model's figures beside the transistors' (the model benches at every corner, and the tone on
+the transistors with the extracted core; the run is named under Results):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| count at ready in the tone, model (transistors) | 14 (12) | 14 (16) | 11 (12) |
+| attenuation, model (transistors) | 45.9 (33.3) dB | 27.2 (38.4) dB | 48.1 (38.5) dB |
+| attenuation with the model's count held at the transistors' | 32.5 dB | | |
+| SNDR, model (transistors) | 24.7 (24.7) dB | 24.5 (24.5) dB | 24.6 (24.6) dB |
+| supply power, model (transistors) | 2.01 (1.86) mW | 1.32 mW | 2.75 mW |
+| wake-up from reset, model (transistors' first wake-up) | 46 (47) cycles | 58 (60) cycles | 49 (50) cycles |
+| wake-up with a held count of 16 | 60 cycles | 51 cycles | 77 cycles |
+
+The supply charge that varies with the code comes mostly from the window comparator and the
+slices: the rail follows the converter's charge through the bleed loop's droop, the slices' current
+falls 6.6 uS a slice as the rail rises (tt), and the window's latch draws more charge the nearer the
+rail lies to one of its thresholds (718 fC a decision at 0.899 V, 714 fC at 0.905 V at tt). The
+attenuation therefore depends on where the rail rests, and so on the count at which the count
+search stops. That stop is decided by window samples within a millivolt or two of the lower inner
+threshold, in the model as on the transistors, and the model stops at other counts than the
+transistors at tt and ss_cold. The model bench therefore compares the two attenuations with the
+model's count held at the one that the transistor tone reached (12 at tt), and prints the
+free-running model's figures beside them. At ss_cold the free-running model stops at 14 with the
+rail 0.6 mV below 0.90 V, on the steep side of the window's charge curve, which gives 27.2 dB, 1.2 dB
+above the limit; the transistors stop at 16 there.
+
+### Full-scale range
+
+The tone at -1 dBFS peaks at 267.3 mV differential, 4.8 mV beyond the ideal end thresholds of
++/-262.5 mV, yet the transistor tone gives no code 0 or 15 at any corner. The converter's DC
+staircases show why: the end thresholds already lie outside at DC, at -266.3 and +267.8 mV at tt,
+-264.8 and +269.3 mV at ss_cold and -266.3 and +266.3 mV at ff_hot (each within 0.75 mV, the half
+step of the end staircases). The ladder's end taps, read at the sampling edges, sit 2.7 and 4.0 mV
+above their ideal levels at tt, which accounts for about 1.3 mV of the spread, and the rest lies in
+the end comparators themselves. Near Nyquist the full scale grows a little more: the pins see
+99.93% of the source's amplitude in the transistor tone at tt, and the comparators' input low-pass
+(180 ps at tt, 240 and 220 ps at ss_cold and ff_hot, fitted to the tone's decisions) passes 99.4%
+(98.9 and 99.1%), so at 98.4 MHz the end thresholds stand at about -268 and +270 mV referred to the
+source at tt, beyond the tone's peak.
+
 ## Using it
 
 You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice with its XSPICE code models and its d_cosim
@@ -167,6 +249,19 @@ and each process with the other extreme of the passives) and the whole-IP wake-u
 at 1.14 V, outside CI; their figures are recorded in `doc/design_notes.md`.
 `signoff sim signoff/rind_flash.toml BENCH --corner CORNER` runs one bench at one corner, and
 `make signoff` runs every check as CI does.
+
+To use the model in your own simulation, first write its parameters for a corner, which runs the
+`model_corners` bench at that corner and leaves the file in its run folder:
+
+```
+make model-parameters
+```
+
+This writes `build/model/tt/spec/model_corners/tt/rind_flash_model.par`. Compile
+`model/rind_flash_model.sv` and `rtl/slice_ctrl.sv` with your testbench, and give the file's path
+in the model's `PARAMETERS`. The parameters hold one corner's supply, and the model warns at enable
+when its supply input differs from it by more than 1%. `make linearity` and `make spectrum` run the long records
+below on the parameters of tt.
 
 ## Layout
 
@@ -323,6 +418,7 @@ has drained it the window still reads the rail high for up to about 6 cycles at 
 | slice_ctrl | `rtl/slice_ctrl.sv`, synthesised by `syn/slice_ctrl.ys` | vdd |
 | converter array | `spice/converter.spice` | rail |
 | top level | `spice/rind_flash.spice` | all |
+| real-number model | `model/rind_flash_model.sv`, with `rtl/slice_ctrl.sv` | all |
 
 The leaf blocks are xschem schematics, netlisted with the kit's xschemrc. They are the sources of
 record and are edited in xschem or as text. sa_core is drawn with wires, its slices as instance
@@ -363,6 +459,8 @@ it when the lo flop resolves either way.
 | window | `benches/window.sp` | the four window thresholds, each found by bisection on a static rail inside one run, over 30 mismatch seeds |
 | loop | `benches/loop.sp` | sa_core with bias and a DC load, loop broken at the OTA output at 0.1, 3 and 8 slices of bleed, and the rest point swept from 0 to 10 slices of bleed |
 | startup | `benches/startup.sp` | bias with sa_core as its load, enable step and 10 us supply ramp, and the boost switched while the rail ramps |
+| model_corners | `python3 -m model.bench corners` | block runs of the converter, the core with the bias, the window and the slice control at the corner (`benches/model_*.sp` and the window bench), the model's parameters, and the model's tone and two wake-ups |
+| model | `python3 -m model.bench model` | the same at tt, with the tone bench's deck on the kit's transistors beside them, and the model's tone again at the transistors' count |
 
 The tone and wakeup benches write their waveforms to the run folder, and the measurements in
 `measure/` compute the figures from the raw time points. Per-cycle charges are integrated from one

@@ -108,6 +108,50 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | Two CI runs of the same circuit (commits 60bb0a2 and 8eecafa) gave attenuations of 38.28 and 37.72 dB at ff_hot, 33.36 and 33.34 dB at tt and 38.37 and 38.36 dB at ss_cold | Magic wrote the extraction's 792 capacitors in another order on each build, which changes the solver's node order and so the last digits of every time point; the devices kept their order, so the mismatch figures were the same in both runs | `layout/extract.tcl` sorts the capacitors by their nodes, so every build writes the same netlist |
 | The planted via fault of the rail riser passed LVS in a copy of the project | Magic, started in `build/layout`, loaded the cells that the last run had saved there and drew over them, so the vias that the patch removed were still in the cell | `make layout` deletes the saved cells before it draws |
 
+## Real-number model
+
+The figures below come from scratch runs of the model benches at each corner on the working tree
+before the model was committed, and from the tone records of the CI run of commit 0cb7d84.
+
+The first converter table held each code's charge with its input steady at the code's centre, and
+it barely moved with the code (2,720 to 2,850 fC at tt), while the converter drew 2,950 to 3,330
+fC a cycle in the transistor tone. Near Nyquist the code swings by up to 13 every cycle, and each
+comparator that flips its decision draws its latch's and the encoder's switching charge. The
+converter deck therefore runs a near-Nyquist tone as well, and the model adds 43 fC (tt) for each
+comparator that flips.
+
+The bleed first followed its static curve through one linear pole, as the small-signal admittance
+shows it. After CHARGE that drove the rail from 1.15 V down to 0.79 V, where the transistors stop
+at 0.88 V, and the model's count search then stepped where the transistors' did not. The bleed's
+current is near exponential in its gate, which the OTA's output pole lags, so the model now lags
+the log of the current. The core deck drains a rail left at 1.13 V with the transistors, and the
+bench fits the current that the hold leaves (the floor of the log) to that run.
+
+The first model left out the window divider's load on the rail (about 32 uA at tt), which put its
+rest point 3 mV above the transistors' at the same count.
+
+At tt the signature left at the supply pin comes mostly from the window comparator, not from the
+slices. Its latch draws more charge from vdd the nearer the rail lies to a threshold, 718 fC a
+decision at 0.899 V against 714 fC at 0.905 V with the outer taps, and the rail follows the
+converter's charge through the bleed loop's droop. In the transistor tone at tt the supply
+charge's variation follows the rail with about 1.6 fC per mV, of which the slices give 0.4 fC
+(their output conductance, 6.6 uS a slice) and the window the rest. With the count at 14 the rail
+rests near 0.911 V, close to the bottom of the window's charge curve, and the model gives 45 to 46
+dB there against 33 dB at 12.
+
+Icarus Verilog 13 compares strings wrongly in a case statement over a string variable read by
+$fscanf (the run stops with "%cmp/u operand width mismatch"), so the parameter reader holds the
+name in a 256-bit vector and tests it with an if chain.
+
+The converter deck's first tone was a PWL source with a point every 50 ps, which made ngspice
+step at each point: 187 cycles took 15 CPU minutes. A behavioural source now adds a gated sine
+to the held levels.
+
+The first staircases spanned 3 mV either side of each ideal threshold. At tt the end thresholds
+lie 5 mV outside, and at ss_cold comparators 11 to 14 lie more than 6 mV above, so the middle
+staircases now span 10 mV and the end ones 13.5 mV, and a threshold outside its staircase is
+bracketed by the codes' centres and printed.
+
 ## Crossed corners
 
 `make crossed` runs the short benches once, without mismatch, at the four crossings that the
