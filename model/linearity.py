@@ -11,7 +11,7 @@ from measure.bench import report
 from measure.waveform import MeasurementError
 
 from .figures import ready_edge
-from .run import compile_model, run_model
+from .run import compile_model, run_model, supply_options, supply_values
 
 PERIOD = 5e-9
 PER_CODE = 64
@@ -80,12 +80,9 @@ def main():
     parser.add_argument("--sigma-from", type=Path, help="spec/values.csv of an offset bench run at tt")
     parser.add_argument("--seeds", type=int, default=100)
     parser.add_argument("--out", type=Path, default=Path("build/model/linearity"))
-    parser.add_argument("--vdd", type=float, default=1.2)
-    parser.add_argument("--vrefp", type=float, default=0.75)
-    parser.add_argument("--vrefn", type=float, default=0.45)
-    parser.add_argument("--vcm", type=float, default=0.6)
+    supply_options(parser)
     options = parser.parse_args()
-    supply = {"vdd": options.vdd, "vrefp": options.vrefp, "vrefn": options.vrefn, "vcm": options.vcm}
+    supply = supply_values(options)
     lsb = 2 * (options.vrefp - options.vrefn) / 16
     try:
         if options.sigma_from:

@@ -124,33 +124,33 @@ module rind_flash_model #(
         $fatal(1, "%s: parameter %0d given %0d times", PARAMETERS, k, seen[k]);
   end
 
-  // Interpolate a rail table
-  function automatic real on_rail(input int curve, input real volts);
-    real position, share;
-    int below;
-    position = volts / RAIL_PITCH;
+  // Hold a table position inside its points
+  // A position past the last point stops just short of it, so that the point above stays in the table.
+  function automatic real clamp(input real position, input int points);
     if (position <= 0.0)
-      return rail_table[curve][0];
-    if (position >= RAIL_POINTS - 1)
-      return rail_table[curve][RAIL_POINTS - 1];
-    below = $rtoi(position);
-    share = position - below;
-    return rail_table[curve][below] + share * (rail_table[curve][below + 1] - rail_table[curve][below]);
+      return 0.0;
+    if (position >= points - 1)
+      return points - 1 - 1.0e-9;
+    return position;
   endfunction
 
-  // Window's supply charge of one decision, held at the ends of its table
+  // Interpolate a rail table
+  function automatic real on_rail(input int curve, input real volts);
+    real position;
+    int below;
+    position = clamp(volts / RAIL_PITCH, RAIL_POINTS);
+    below = $rtoi(position);
+    return rail_table[curve][below] + (position - below) * (rail_table[curve][below + 1] - rail_table[curve][below]);
+  endfunction
+
+  // Window's supply charge of one decision
   // The latch draws most near a threshold, where it resolves slowest.
   function automatic real window_draw(input logic taps, input real volts);
-    real position, share;
+    real position;
     int below;
-    position = (volts - 0.875) / 0.001;
-    if (position <= 0.0)
-      return window_charge[taps][0];
-    if (position >= WINDOW_POINTS - 1)
-      return window_charge[taps][WINDOW_POINTS - 1];
+    position = clamp((volts - 0.875) / 0.001, WINDOW_POINTS);
     below = $rtoi(position);
-    share = position - below;
-    return window_charge[taps][below] + share * (window_charge[taps][below + 1] - window_charge[taps][below]);
+    return window_charge[taps][below] + (position - below) * (window_charge[taps][below + 1] - window_charge[taps][below]);
   endfunction
 
   // Slice control, the product's own RTL

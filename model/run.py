@@ -46,3 +46,13 @@ def run_model(image, out, options, timeout=1800):
     if result.returncode != 0 or "FATAL" in log or "ERROR" in log:
         raise MeasurementError(f"the model failed:\n{log[-2000:]}")
     return read(out)
+
+
+def supply_options(parser):
+    """Add the corner's supply and references to a long record's command line."""
+    for name, default in (("vdd", 1.2), ("vrefp", 0.75), ("vrefn", 0.45), ("vcm", 0.6)):
+        parser.add_argument(f"--{name}", type=float, default=default)
+
+
+def supply_values(options):
+    return {name: getattr(options, name) for name in ("vdd", "vrefp", "vrefn", "vcm")}

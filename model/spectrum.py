@@ -11,7 +11,7 @@ from measure.spectrum import sfdr_db, sndr_db
 from measure.waveform import MeasurementError
 
 from .figures import ready_edge
-from .run import compile_model, run_model
+from .run import compile_model, run_model, supply_options, supply_values
 
 POINTS = 4096
 TONES = {"low": 67, "nyquist": 2017}
@@ -34,12 +34,9 @@ def main():
     parser = argparse.ArgumentParser(description="Long spectra of the model")
     parser.add_argument("parameters", type=Path)
     parser.add_argument("--out", type=Path, default=Path("build/model/spectrum"))
-    parser.add_argument("--vdd", type=float, default=1.2)
-    parser.add_argument("--vrefp", type=float, default=0.75)
-    parser.add_argument("--vrefn", type=float, default=0.45)
-    parser.add_argument("--vcm", type=float, default=0.6)
+    supply_options(parser)
     options = parser.parse_args()
-    supply = {"vdd": options.vdd, "vrefp": options.vrefp, "vrefn": options.vrefn, "vcm": options.vcm}
+    supply = supply_values(options)
     try:
         if not options.parameters.is_file():
             raise MeasurementError(f"{options.parameters}: no such parameter file")

@@ -155,8 +155,9 @@ from the supply pin in the cycle that ended at the last rising edge of clk. It i
 `rtl/slice_ctrl.sv` unchanged, so its control is the product's own. It reads the parameters of one
 corner from a text file (`PARAMETERS`, one line a parameter: name, count, values), and it can draw
 a random offset for each comparator (`OFFSET_SIGMA` in volts and `SEED`). It runs in Icarus Verilog
-(`iverilog -g2012`) and builds and runs in Verilator 5 with `--binary --timing`; the model benches
-and the long records use Icarus.
+(`iverilog -g2012`), and it builds and runs in Verilator 5 with `--binary --timing`, where a
+scratch run of the tone at tt gave the same figures as Icarus. The model benches and the long
+records use Icarus.
 
 The model integrates the rail in steps of 25 ps. Each equation takes its parameters from a block
 run that the model bench makes at the corner through signoff's header and netlist, so that the
