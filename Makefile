@@ -73,7 +73,8 @@ model-parameters: all
 	  || { tail -20 $(MODEL)/tt.log; exit 1; }
 	@grep -E '^model_corners|^row' $(MODEL)/tt.log || true
 
-$(MODEL)/offset/spec/values.csv: all
+$(MODEL)/offset/spec/values.csv:
+	$(MAKE) all
 	@mkdir -p $(MODEL)
 	signoff sim signoff/rind_flash.toml offset --corner tt --out $(MODEL)/offset > $(MODEL)/offset.log 2>&1 \
 	  || { tail -20 $(MODEL)/offset.log; exit 1; }

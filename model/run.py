@@ -21,7 +21,7 @@ def tool(name):
 
 def compile_model(folder, parameters, offset_sigma=0.0, seed=1):
     """Build the testbench with the model, its parameter file, comparator mismatch and seed."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"model_{seed}.vvp"
     command = [tool("iverilog"), "-g2012", "-s", "rind_flash_tb", f'-Prind_flash_tb.PARAMETERS="{parameters}"',
@@ -35,8 +35,8 @@ def compile_model(folder, parameters, offset_sigma=0.0, seed=1):
 
 def run_model(image, out, options, timeout=1800):
     """Run one case of the model and return its records."""
-    out = Path(out)
-    command = [tool("vvp"), "-n", str(image), f"+out={out}"] + [f"+{key}={value}" for key, value in options.items()]
+    out = Path(out).resolve()
+    command = [tool("vvp"), "-n", str(Path(image).resolve()), f"+out={out}"] + [f"+{key}={value}" for key, value in options.items()]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=timeout, cwd=out.parent)
     except subprocess.TimeoutExpired:
