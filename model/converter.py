@@ -63,6 +63,22 @@ def start_of_tone(cycles):
     return next(index for index, (segment, _, _) in enumerate(cycles) if segment == "tone") * PERIOD
 
 
+def crossing(levels, high, beyond=None):
+    """Input halfway between the last level decided low and the first decided high, for levels that
+    rise and decisions that change once. With beyond given, a comparator that never or always
+    decides high is placed that far past the last or the first level. Otherwise, or when the
+    decisions change more than once, there is no crossing (None)."""
+    high = np.asarray(high, dtype=int)
+    if np.any(np.diff(high) < 0):
+        return None
+    if not high.any() or high.all():
+        if beyond is None:
+            return None
+        return float(levels[-1] + beyond) if not high.any() else float(levels[0] - beyond)
+    first = int(np.argmax(high))
+    return float((levels[first - 1] + levels[first]) / 2)
+
+
 def decisions(columns, edges, read=0.75):
     """Each comparator's decision of the sample at each edge, read late in its cycle, as 0 or 1."""
     instants = edges + read * PERIOD
@@ -130,24 +146,19 @@ def parameters(columns, vrefp, vrefn):
     # A threshold that lies outside its staircase is bracketed by the codes' centres instead, within
     # half an LSB, and said so.
     centres = np.array([cycles[index][2] for index in steady])
+    order = np.argsort(centres)
     offsets = []
     for threshold in range(1, 16):
         rows = [index for index, (segment, which, _) in enumerate(cycles) if segment == "stair" and which == threshold]
-        levels = np.array([cycles[index][2] for index in rows])
-        high = states[threshold - 1, rows]
-        if not high[0] and high[-1] and np.all(np.diff(high) >= 0):
-            first = int(np.argmax(high))
-            middle = (levels[first - 1] + levels[first]) / 2
-        else:
-            order = np.argsort(centres)
-            coarse = states[threshold - 1, np.array(steady)[order]]
-            if coarse[0] or not coarse[-1] or np.any(np.diff(coarse) < 0):
-                raise MeasurementError(f"comparator {threshold} does not cross once over the codes' centres")
-            first = int(np.argmax(coarse))
-            middle = (centres[order][first - 1] + centres[order][first]) / 2
+        ideal = (threshold - 8) * lsb
+        level = crossing(np.array([cycles[index][2] for index in rows]), states[threshold - 1, rows])
+        if level is None:
+            level = crossing(centres[order], states[threshold - 1, np.array(steady)[order]], lsb / 2)
+            if level is None:
+                raise MeasurementError(f"comparator {threshold} decides both ways over the codes' centres")
             print(f"model: comparator {threshold} crosses outside its staircase, near "
-                  f"{(middle - (threshold - 8) * lsb) * 1e3:+.1f} mV from ideal", flush=True)
-        offsets.append(middle - (threshold - 8) * lsb)
+                  f"{(level - ideal) * 1e3:+.1f} mV from ideal", flush=True)
+        offsets.append(level - ideal)
     values["threshold_offset"] = np.array(offsets)
     taps = [float(np.mean(np.interp(edges[steady], time, columns[f"v(xconv.t{tap})"]))) for tap in (1, 15)]
     print(f"model: end thresholds {offsets[0] * 1e3:+.1f} and {offsets[-1] * 1e3:+.1f} mV from ideal, end taps "

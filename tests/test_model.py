@@ -163,3 +163,14 @@ def test_sfdr_of_a_tone_with_one_spur_in_both_orders():
         assert sfdr_db(signal, 67) == pytest.approx(40, abs=0.01)
     with pytest.raises(MeasurementError):
         sfdr_db(signal, 2048)
+
+
+def test_crossing_of_a_staircase_and_its_ends():
+    from model.converter import crossing
+    levels = np.array([-4.0, -2.0, 0.0, 2.0, 4.0])
+    assert crossing(levels, [0, 0, 1, 1, 1]) == -1.0
+    assert crossing(levels, [0, 0, 0, 0, 1]) == 3.0
+    assert crossing(levels, [0, 0, 0, 0, 0]) is None
+    assert crossing(levels, [0, 0, 0, 0, 0], 0.5) == 4.5
+    assert crossing(levels, [1, 1, 1, 1, 1], 0.5) == -4.5
+    assert crossing(levels, [0, 1, 0, 1, 1], 0.5) is None

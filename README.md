@@ -200,7 +200,7 @@ the transistors with the extracted core; the run is named under Results):
 
 The supply charge that varies with the code comes mostly from the window comparator and the
 slices: the rail follows the converter's charge through the bleed loop's droop, the slices' current
-falls 6.6 uS a slice as the rail rises (tt), and the window's latch draws more charge the nearer the
+falls 6.7 uS a slice as the rail rises (tt), and the window's latch draws more charge the nearer the
 rail lies to one of its thresholds (718 fC a decision at 0.899 V, 714 fC at 0.905 V at tt). The
 attenuation therefore depends on where the rail rests, and so on the count at which the count
 search stops. That stop is decided by window samples within a millivolt or two of the lower inner
@@ -224,6 +224,22 @@ the end comparators themselves. Near Nyquist the full scale grows a little more:
 (180 ps at tt, 240 and 220 ps at ss_cold and ff_hot, fitted to the tone's decisions) passes 99.4%
 (98.9 and 99.1%), so at 98.4 MHz the end thresholds stand at about -268 and +270 mV referred to the
 source at tt, beyond the tone's peak.
+
+### Long records
+
+Records too long for CI run on the model with the parameters of tt (`make linearity` and `make
+spectrum`, which first run the `model_corners` bench at tt; figures of the run on the working tree
+of commit d928182 with the fix of commit bb60b7b, whose model gives the same records as the
+committed one):
+
+| Record | Figure |
+|---|---|
+| DNL and INL, slow ramp at 64 samples a code, comparator offsets drawn with the offset bench's sigma at tt (5.27 mV) under seeds 1 to 100; INL against the line through the end transitions | worst DNL 0.83 LSB (median over the seeds 0.37 LSB); worst INL 0.57 LSB (median 0.33, 95th percentile 0.49, standard deviation 0.09 LSB); gain of the end-point line 1.016 (median) |
+| 4,096 coherent samples at -1 dBFS, 3.27 MHz (bin 67), no mismatch | SNDR 24.2 dB, SFDR 35.0 dB |
+| 4,096 coherent samples at -1 dBFS, 98.49 MHz (bin 2017), no mismatch | SNDR 24.6 dB, SFDR 33.8 dB |
+
+The median end-point gain of 1.016 is the full scale set wide by the end thresholds (see above).
+An ideal 4-bit quantizer gives about 24.8 dB at -1 dBFS over a long record.
 
 ## Using it
 

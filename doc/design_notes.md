@@ -117,7 +117,7 @@ The first converter table held each code's charge with its input steady at the c
 it barely moved with the code (2,720 to 2,850 fC at tt), while the converter drew 2,950 to 3,330
 fC a cycle in the transistor tone. Near Nyquist the code swings by up to 13 every cycle, and each
 comparator that flips its decision draws its latch's and the encoder's switching charge. The
-converter deck therefore runs a near-Nyquist tone as well, and the model adds 43 fC (tt) for each
+converter deck therefore runs a near-Nyquist tone as well, and the model adds 42 fC (tt) for each
 comparator that flips.
 
 The bleed first followed its static curve through one linear pole, as the small-signal admittance
@@ -127,7 +127,7 @@ current is near exponential in its gate, which the OTA's output pole lags, so th
 the log of the current. The core deck drains a rail left at 1.13 V with the transistors, and the
 bench fits the current that the hold leaves (the floor of the log) to that run.
 
-The first model left out the window divider's load on the rail (about 32 uA at tt), which put its
+The first model left out the window divider's load on the rail (39 uA at tt), which put its
 rest point 3 mV above the transistors' at the same count.
 
 At tt the signature left at the supply pin comes mostly from the window comparator, not from the
@@ -135,7 +135,7 @@ slices. Its latch draws more charge from vdd the nearer the rail lies to a thres
 decision at 0.899 V against 714 fC at 0.905 V with the outer taps, and the rail follows the
 converter's charge through the bleed loop's droop. In the transistor tone at tt the supply
 charge's variation follows the rail with about 1.6 fC per mV, of which the slices give 0.4 fC
-(their output conductance, 6.6 uS a slice) and the window the rest. With the count at 14 the rail
+(their output conductance, 6.7 uS a slice) and the window the rest. With the count at 14 the rail
 rests near 0.911 V, close to the bottom of the window's charge curve, and the model gives 45 to 46
 dB there against 33 dB at 12.
 
@@ -150,7 +150,19 @@ to the held levels.
 The first staircases spanned 3 mV either side of each ideal threshold. At tt the end thresholds
 lie 5 mV outside, and at ss_cold comparators 11 to 14 lie more than 6 mV above, so the middle
 staircases now span 10 mV and the end ones 13.5 mV, and a threshold outside its staircase is
-bracketed by the codes' centres and printed.
+bracketed by the codes' centres and printed. In the first CI run with the ladder fault, comparator 15 at ss_cold
+lay above even the top code's centre, the bench stopped instead of measuring, and signoff could
+not count the fault as caught. A comparator that never or always decides high over the centres is
+now placed half an LSB beyond the last one, and the fault's model SNDR is 10.0, 11.6 and 10.0 dB
+at tt, ss_cold and ff_hot.
+
+Not reconciled yet: the rail's admittance in the core deck at tt (0.905 V) fits 124 pF, 18.5 mS
+and one pole at 8.1 ns, which is a second-order loop with a damping of about 0.46, and a scratch AC
+run of the closed loop with a current injected into the rail at 0.89 V (about 1.2 slices of bleed)
+peaked at 1.15 times its DC impedance near 9 MHz. The loop bench, which breaks the loop at the
+OTA's output, gives 83.9 degrees of phase margin at tt, which would peak less. The OTA runs from
+the rail, so a break at its output may leave out the path through its own supply; this has not
+been checked.
 
 ## Crossed corners
 
