@@ -57,14 +57,15 @@ to a data converter.
 | bias_startup | 100 ns | 44.7 ns | 81.3 ns | 24.2 ns | extracted core |
 | window thresholds, sigma of 30 seeds: outer lo, outer hi, inner lo, inner hi | 1 mV | 0.59, 0.78, 0.59, 0.79 mV | 0.56, 0.72, 0.55, 0.72 mV | 0.66, 0.90, 0.67, 0.93 mV | schematic |
 | window thresholds, worst distance from nominal over 30 seeds | 3 mV | 1.66 mV | 1.73 mV | 2.40 mV | schematic |
-| model_agreement: the model's attenuation at the transistor tone's count, against the transistors' | 3 dB | 0.75 dB (32.5 against 33.3 dB at a count of 12) | | | model and extracted core |
+| model_agreement: the model's attenuation at the transistor tone's count, against the transistors' | 3 dB | 0.53 dB (32.8 against 33.3 dB at a count of 12) | | | model and extracted core |
 | model: attenuation over the tone, and the count at ready | 26 dB or more | 45.9 dB (14) | 27.2 dB (14) | 48.1 dB (11) | model |
 | model: SNDR over the tone | 21 dB or more | 24.7 dB | 24.5 dB | 24.6 dB | model |
 | model: wake-up, larger of one from reset and one with a held count of 16 | 80 cycles | 60 (46, 60) | 58 (58, 51) | 77 (49, 77) | model |
 
-Every figure above comes from the run of `.ci/run` in a clean clone of commit 0cb7d84 with an
-empty HOME (eight cores, wall time 38 min 9 s, 187.0 CPU minutes), which ended SIGNOFF OPEN with
-only listed items open. Every bench that holds
+Every figure above comes from the run of `.ci/run` in a clean clone of commit e9052d6 with an
+empty HOME (eight cores, wall time 69 min 55 s, 389.6 CPU minutes), which ended SIGNOFF OPEN with
+only listed items open. Its transistor figures are the same, digit for digit, as those of the CI
+run of commit 0cb7d84, before the model was added. Every bench that holds
 sa_core (tone, wakeup, loop, startup) simulated the extracted core, with the other blocks from
 their schematics. Those figures are therefore from the extracted core, although signoff's own
 table names their netlist "schematic", because most of each bench still is, and the table's
@@ -192,7 +193,7 @@ the transistors with the extracted core; the run is named under Results):
 |---|---|---|---|
 | count at ready in the tone, model (transistors) | 14 (12) | 14 (16) | 11 (12) |
 | attenuation, model (transistors) | 45.9 (33.3) dB | 27.2 (38.4) dB | 48.1 (38.5) dB |
-| attenuation with the model's count held at the transistors' | 32.5 dB | | |
+| attenuation with the model's count held at the transistors' | 32.8 dB | | |
 | SNDR, model (transistors) | 24.7 (24.7) dB | 24.5 (24.5) dB | 24.6 (24.6) dB |
 | supply power, model (transistors) | 2.01 (1.86) mW | 1.32 mW | 2.75 mW |
 | wake-up from reset, model (transistors' first wake-up) | 46 (47) cycles | 58 (60) cycles | 49 (50) cycles |
@@ -506,8 +507,10 @@ machine of eight cores:
 
 | Bench | CPU time |
 |---|---|
-| tone, whole IP with the slice control on the kit's transistors | 35.4, 37.3 and 33.8 min at tt, ss_cold and ff_hot with the extracted core, in the CI run named under Results; 52.2, 54.2 and 50.8 min for the same simulations in the CI run of commit 60bb0a2; 50.5, 53.2 and 49.4 min with the schematic core in the CI run of commit fb67371 |
-| wakeup, whole IP with the slice control as an event model | 7.5, 7.6 and 7.1 min with the extracted core in the CI run named under Results; 11.6, 12.0 and 11.2 min in the CI run of commit 60bb0a2; 10.7, 11.2 and 10.7 min with the schematic core |
+| tone, whole IP with the slice control on the kit's transistors | 41.6, 43.4 and 39.7 min at tt, ss_cold and ff_hot with the extracted core, in the CI run named under Results; 35.4, 37.3 and 33.8 min in the CI run of commit 0cb7d84; 52.2, 54.2 and 50.8 min for the same simulations in the CI run of commit 60bb0a2; 50.5, 53.2 and 49.4 min with the schematic core in the CI run of commit fb67371 |
+| wakeup, whole IP with the slice control as an event model | 8.5, 9.1 and 8.2 min with the extracted core in the CI run named under Results; 7.5, 7.6 and 7.1 min in the CI run of commit 0cb7d84; 11.6, 12.0 and 11.2 min in the CI run of commit 60bb0a2; 10.7, 11.2 and 10.7 min with the schematic core |
+| model_corners, block runs and the model at one corner | 18 to 20 min of wall time at each corner in the CI run named under Results, of which the converter deck took 13 to 14 min (13.4, 14.0 and 13.0 CPU min of ngspice's analysis) and the model's three cases a few seconds |
+| model, at tt | 43 min of wall time, the transistor tone (41.7 CPU min) running beside the block runs |
 | offset, one seed | 17 s |
 | window, one seed of four thresholds | about 20 s |
 | loop | 5 s |
@@ -521,10 +524,23 @@ wake-up (CI runs of commits 60bb0a2 and fb67371), within the tenth that the merg
 meant to keep. The tone has 2,633 transistors, of which the slice control's kit cells are 1,442, and
 device evaluation takes about 91% of its time. A leaner gate netlist was sought and not found: the
 28 flip-flops are 896 of the slice control's transistors, and the best synthesis script saved 1.8%
-(see `doc/design_notes.md`). CI prints nproc, its wall time and its total CPU time at its end: 38
-minutes 9 seconds and 187.0 CPU minutes on eight cores for commit 0cb7d84, and 55 minutes 25 seconds
-and 271.6 CPU minutes for commit 60bb0a2. A machine with two cores would take between 94 and 136
-minutes of wall time for the same work, near or past CI's limit of 120.
+(see `doc/design_notes.md`). CI prints nproc, its wall time and its total CPU time at its end: 69
+minutes 55 seconds and 389.6 CPU minutes on eight cores for commit e9052d6, with the model benches and the ladder fault,
+which reruns the model_corners bench at every corner; 38 minutes 9 seconds and 187.0 CPU minutes for
+commit 0cb7d84 and 55 minutes 25 seconds and 271.6 CPU minutes for commit 60bb0a2, before the model.
+A machine with two cores would take about three hours of wall time for today's work, past CI's
+limit of 120 minutes.
+
+### Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, whose first lines say that it
+is a deliberate test bug, and its row must then fail.
+
+| Fault | Slip | Row that catches it |
+|---|---|---|
+| `tests/faults/ctop_to_vss.patch` | the divider's compensation capacitor tied to vss, in the schematic and the layout | phase_margin (23.6 degrees at tt) |
+| `tests/faults/rail_riser_via.patch` | the rail riser's Via4 and TopVia1 left out of the layout | LVS of `signoff/sa_core.toml` |
+| `tests/faults/ladder_segment.patch` | the ladder segment R8 ten times too long (an exponent typed one too high) | model_sndr: the model's SNDR falls to 10.0, 11.6 and 10.0 dB at tt, ss_cold and ff_hot in the CI run named under Results |
 
 ## Open items
 
