@@ -14,7 +14,7 @@ from measure.waveform import MeasurementError, read_table, rising_edges
 from . import converter, parameters, window
 from .figures import tone, wakeup
 from .run import compile_model, run_model, tool
-from .spice import ROOT, compose, environment, simulate, table
+from .spice import ROOT, compose, environment, simulate
 
 TONE_SHARE = 0.891251
 TONE_BIN = 63
@@ -46,7 +46,8 @@ def block_runs(folder, env, supply):
     place.mkdir(parents=True, exist_ok=True)
     (place / "converter_input.inc").write_text(converter.stimulus(supply["vrefp"], supply["vrefn"], supply["vcm"]))
     simulate("benches/model_converter.sp", place, header, netlist)
-    values.update(converter.parameters(table(place / "converter.dat"), supply["vrefp"], supply["vrefn"]))
+    values.update(converter.parameters(read_table(place / "converter.dat", converter.COLUMNS), supply["vrefp"],
+                                       supply["vrefn"]))
 
     # Slices, bleed loop and bias
     place = folder / "core"
@@ -59,7 +60,7 @@ def block_runs(folder, env, supply):
     place.mkdir(parents=True, exist_ok=True)
     (place / "window_input.inc").write_text(window.stimulus(supply["vdd"]))
     simulate("benches/model_window.sp", place, header, netlist)
-    values.update(parameters.window(place, thresholds, window.plan, window.boundary))
+    values.update(window.parameters(place, thresholds))
 
     # Slice control on the kit's transistors, its toggles from the RTL
     place = folder / "logic"

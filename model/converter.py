@@ -15,6 +15,8 @@ SPAN_MIDDLE = 5
 STEP_END = 1.5e-3
 SPAN_END = 9
 SHAPE_BINS = 20
+COLUMNS = ["clk", "rail_current", "supply_current", "vin"] + [f"v(xconv.q{k})" for k in range(1, 16)] \
+    + ["v(xconv.t1)", "v(xconv.t15)"]
 
 
 def plan(vrefp, vrefn):

@@ -2,9 +2,9 @@
 
 import numpy as np
 
-from measure.waveform import MeasurementError, cycle_charge, rising_edges
+from measure.waveform import MeasurementError, cycle_charge, read_table, rising_edges
 
-from .spice import echoed, table
+from .spice import echoed
 
 RAIL_GRID = np.round(np.arange(131) * 0.01, 2)
 STARTUP_GRID = np.arange(401) * 1e-9
@@ -12,8 +12,6 @@ PD_FALL = 20e-9
 FIT_TOP = 120e6
 LAGS = np.arange(0.2e-9, 30e-9, 0.02e-9)
 SLICES = 16
-WINDOW_NOMINAL = {"lo_threshold_mv": 0.889, "hi_threshold_mv": 0.921,
-                  "lo_inner_threshold_mv": 0.897, "hi_inner_threshold_mv": 0.913}
 
 
 # Slices, bleed loop and bias
@@ -54,11 +52,12 @@ def admittance_fit(frequency, admittance):
 
 def core(folder, log):
     """Rail tables, the loop's lag and capacitance, the supply coupling and the bias start-up."""
-    on = on_grid(table(folder / "core_on.dat"), "core_on")
-    off = on_grid(table(folder / "core_off.dat"), "core_off")
-    boost = on_grid(table(folder / "core_boost.dat"), "core_boost")
-    loop = on_grid(table(folder / "core_loop.dat"), "core_loop")
-    down = on_grid(table(folder / "core_pd.dat"), "core_pd")
+    sweep = ["slices", "rail_current"]
+    on = on_grid(read_table(folder / "core_on.dat", sweep + ["bias_supply"]), "core_on")
+    off = on_grid(read_table(folder / "core_off.dat", sweep), "core_off")
+    boost = on_grid(read_table(folder / "core_boost.dat", sweep), "core_boost")
+    loop = on_grid(read_table(folder / "core_loop.dat", sweep), "core_loop")
+    down = on_grid(read_table(folder / "core_pd.dat", sweep), "core_pd")
     held = off["slices"] - off["rail_current"]
     values = {
         "slice_current": (on["slices"] - off["slices"]) / SLICES,
@@ -73,7 +72,7 @@ def core(folder, log):
     if values["slice_current"][90] <= 0 or values["bias_current"] <= 0:
         raise MeasurementError("the slices or the bias draw no current at 0.9 V")
 
-    ac = table(folder / "core_ac.dat")
+    ac = read_table(folder / "core_ac.dat", ["admittance_re", "admittance_im"])
     admittance = -(ac["admittance_re"] + 1j * ac["admittance_im"])
     capacitance, conductance, lag, error = admittance_fit(ac["frequency"], admittance)
     static = np.gradient(values["bleed_static"] + held, RAIL_GRID)
@@ -83,7 +82,7 @@ def core(folder, log):
     values["rail_capacitance"] = capacitance
     values["bleed_lag"] = lag
 
-    start = table(folder / "core_startup.dat")
+    start = read_table(folder / "core_startup.dat", ["slices", "drain_supply", "drain_rail"])
     values["bleed_floor"] = bleed_floor(start, values, echoed(log, "drain_load"))
     final = start["slices"][-1]
     if final <= 0:
@@ -136,50 +135,6 @@ def bleed_floor(run, values, load, level=0.92, span=60e-9):
     return float(best[1])
 
 
-# Window
-
-def window(folder, thresholds_log, plan, boundary):
-    """Thresholds from the window bench's bisection, supply charge tables and the preamp's lag."""
-    values = {"window_threshold": [nominal + echoed(thresholds_log, name) / 1000
-                                   for name, nominal in WINDOW_NOMINAL.items()]}
-    columns = table(folder / "window.dat")
-    time = columns["time"]
-    cycles = plan()
-    edges = np.array([boundary(index) for index in range(len(cycles) + 1)])
-    if edges[-1] > time[-1]:
-        raise MeasurementError("the window run ends before its last cycle")
-    charge = cycle_charge(time, columns["supply_current"], edges)
-    values["window_rail_conductance"] = float(np.median(columns["rail_current"] / columns["rail"]))
-    if not 0 < values["window_rail_conductance"] < 1e-3:
-        raise MeasurementError("the window's divider draws an unlikely current from the rail")
-
-    # Read the last cycle at each staircase level
-    outer, inner = [], []
-    for index in range(len(cycles)):
-        level, select = cycles[index]
-        last = index + 1 == len(cycles) or cycles[index + 1] != cycles[index]
-        if last and index >= 32:
-            (outer if select else inner).append((level, charge[index]))
-    for name, points in (("window_charge_outer", outer), ("window_charge_inner", inner)):
-        if len(points) != 61:
-            raise MeasurementError(f"{name}: {len(points)} staircase levels, 61 expected")
-        values[name] = np.array([value for _, value in points])
-
-    # Lag: the preamp's 63% point after the rail step
-    step = boundary(16)
-    preamp = columns["preamp"]
-    before = np.interp(step, time, preamp)
-    after = np.interp(boundary(32) - 0.1e-9, time, preamp)
-    if abs(after - before) < 1e-3:
-        raise MeasurementError("the preamp does not answer the rail step")
-    share = (preamp - before) / (after - before)
-    crossing = rising_edges(time[time > step], share[time > step], 1 - np.exp(-1))
-    if crossing.size == 0:
-        raise MeasurementError("the preamp never reaches 63% of its step")
-    values["window_lag"] = float(crossing[0] - step)
-    return values
-
-
 # Slice control
 
 def logic_stimulus():
@@ -209,7 +164,7 @@ def logic_sources(rows, vdd):
 
 def logic(folder, toggles):
     """Charge of a quiet cycle and of each toggled flop, fitted over the stimulus' cycles."""
-    columns = table(folder / "logic.dat")
+    columns = read_table(folder / "logic.dat", ["clk", "supply_current"])
     time = columns["time"]
     edges = rising_edges(time, columns["clk"], 0.5 * columns["clk"].max())
     count = min(len(toggles), edges.size - 1)

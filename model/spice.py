@@ -5,8 +5,6 @@ import re
 import subprocess
 from pathlib import Path
 
-import numpy as np
-
 from measure.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -67,21 +65,3 @@ def echoed(log, name):
         return float(values[0])
     except ValueError:
         raise MeasurementError(f"{name} = {values[0]!r} is not a number") from None
-
-
-def table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise MeasurementError(f"{path}: no data")
-    names = [name.lower() for name in lines[0].split()]
-    try:
-        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise MeasurementError(f"{path}: unreadable value ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names) or not np.all(np.isfinite(rows)):
-        raise MeasurementError(f"{path}: rows of unequal length or values not finite")
-    return {name: rows[:, column] for column, name in enumerate(names)}
