@@ -7,7 +7,7 @@ CELLS := ladder comparator encoder sa_core window bias clock
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 .PHONY: all netlists logic layout plots-layout test tone signoff crossed crossed-short crossed-wakeup clean \
-  model-parameters linearity spectrum
+  model-parameters linearity spectrum logic-parameters
 
 include syn/Makefile.inc
 
@@ -81,6 +81,24 @@ $(MODEL)/offset/spec/values.csv:
 
 $(MODEL_PARAMETERS):
 	$(MAKE) model-parameters
+
+# Plant of the slice control's bench
+# The logic bench runs once, at no corner, and reads the model's parameters of each corner from
+# tests/cases, which this target writes from the model_corners bench at each corner.
+LOGIC_CORNERS := tt ss_cold ff_hot
+
+logic-parameters: all
+	@mkdir -p $(MODEL)
+	@jobs=""; for corner in $(LOGIC_CORNERS); do \
+	  signoff sim signoff/rind_flash.toml model_corners --corner $$corner --out $(MODEL)/$$corner \
+	    > $(MODEL)/$$corner.log 2>&1 & jobs="$$jobs $$!"; \
+	done; status=0; for job in $$jobs; do wait $$job || status=1; done; \
+	[ $$status = 0 ] || { tail -5 $(MODEL)/*.log; exit 1; }
+	@for corner in $(LOGIC_CORNERS); do \
+	  { echo "# Model parameters at $$corner for the slice control's bench"; \
+	    echo "# Written by make logic-parameters from the model_corners bench at $$corner"; \
+	    cat $(MODEL)/$$corner/spec/model_corners/$$corner/rind_flash_model.par; } > tests/cases/logic_$$corner.par; \
+	done
 
 linearity: $(MODEL_PARAMETERS) $(MODEL)/offset/spec/values.csv
 	python3 -m model.linearity $(MODEL_PARAMETERS) --sigma-from $(MODEL)/offset/spec/values.csv \

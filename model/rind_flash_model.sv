@@ -59,7 +59,8 @@ module rind_flash_model #(
   real logic_toggle_charge;                   // slice control: extra charge per flop toggled, C
 
   // Read the parameter file
-  // A line is a name, a count and that many values; every name must appear exactly once.
+  // A line is a name, a count and that many values; every name must appear exactly once. A line
+  // whose first word is # is a comment.
   localparam int NAMES = 28;
   int seen [0:NAMES-1];
   int fd;
@@ -80,6 +81,7 @@ module rind_flash_model #(
   initial begin : load
     int index;
     logic [8*32-1:0] name;
+    logic [8*200-1:0] comment;
     fd = $fopen(PARAMETERS, "r");
     if (fd == 0)
       $fatal(1, "%s: no such parameter file", PARAMETERS);
@@ -87,6 +89,10 @@ module rind_flash_model #(
       seen[k] = 0;
     while ($fscanf(fd, "%s", name) == 1) begin
       index = -1;
+      if (name == "#") begin
+        void'($fgets(comment, fd));
+        continue;
+      end
       if (name == "supply_nominal") begin index = 0;  expect_count(name, 1); supply_nominal = value(name); end
       else if (name == "slice_current") begin index = 1;  expect_count(name, RAIL_POINTS); for (int k = 0; k < RAIL_POINTS; k++) rail_table[SLICE][k] = value(name); end
       else if (name == "boost_current") begin index = 2;  expect_count(name, RAIL_POINTS); for (int k = 0; k < RAIL_POINTS; k++) rail_table[BOOST][k] = value(name); end
@@ -179,6 +185,11 @@ module rind_flash_model #(
   real offset [1:15];
   logic converting = 1'b0;
 
+  // Load on the rail beyond the converter's, A
+  // Nothing in the model drives it. A testbench sets it, as the transistor benches hang a load on
+  // the rail; a negative value feeds the rail.
+  real rail_load = 0.0;
+
   initial supply_charge = 0.0;
 
   // Draw the comparators' mismatch
@@ -233,7 +244,7 @@ module rind_flash_model #(
       bleed_log = bleed_log + ($ln(target > bleed_floor ? target : bleed_floor) - bleed_log) * dt / bleed_lag;
       bleed = $exp(bleed_log);
     end
-    drain = sink + bleed;
+    drain = sink + bleed + rail_load;
 
     // Converter, its cycle's charge spread over the measured shape and scaled with the rail
     bin = $rtoi(($realtime - edge_time) / (5000.0 / SHAPE_BINS));
@@ -314,11 +325,15 @@ module rind_flash_model #(
   end
 
   // Count the slice control's toggled flops at each edge
-  logic [27:0] flops, flops_before = '0;
+  // A testbench that puts the gate netlist in place of the RTL names its flops' outputs in
+  // SLICE_CTRL_FLOPS.
+`ifndef SLICE_CTRL_FLOPS
+`define SLICE_CTRL_FLOPS {control.en_meta, control.en_sync, control.lo_q, control.hi_q, control.on, \
+  control.boost, control.converting, control.outer, control.confirmed, control.timer, control.level}
+`endif
+  logic [127:0] flops, flops_before = '0;
 
-  assign flops = {control.en_meta, control.en_sync, control.lo_q, control.hi_q, control.on,
-                  control.boost, control.converting, control.outer, control.confirmed,
-                  control.timer, control.level};
+  assign flops = 128'(`SLICE_CTRL_FLOPS);
 
   always @(posedge clk) begin
     #1;
