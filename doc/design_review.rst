@@ -26,7 +26,7 @@ First reading
      - The converter clock is stopped in CHARGE, CHARGE ends only on the window, no step is taken
        before the first in-window sample, the slices are budgeted at 48 uA at ss_cold, and BIAS
        covers the slew of the slice gate lines.
-     - wakeup row at ss_cold; startup row; slow-charge case of the logic bench (pending)
+     - wakeup row at ss_cold; startup row; the logic bench's case slow (CHARGE of over 40 cycles at ss_cold, ended only on the window)
    * - 2
      - At ff_hot an OTA on vdd balances with its output at vdd minus its load's Vsg, while the bleed
        needs the rail minus its own Vsg. The rail settled 30 to 44 mV high, outside the window, and
@@ -122,7 +122,7 @@ Second reading
      - high
      - The no-step rule holds in SETTLE only. TRACK steps on every sample outside the window, also
        after a SETTLE timeout.
-     - the slice control's TRACK state; the logic bench case with too high a held count (pending)
+     - the slice control's TRACK state; the logic bench's cases high (a held 16 at ff_hot, ready in 76 cycles) and low
    * - S2
      - Inverted codes one cycle late equal the true codes 79 ps later for this tone, so the fitted
        aperture hides them in every tone row.
@@ -295,8 +295,8 @@ numbering follows on.
        out 2 cycles while the gates settle, and raises ready as that lockout ends, so that no timer
        or tap moves in a record while the count holds. The tone runs the slice control's gate
        netlist on the kit's transistors at every corner, with a budget of 80 CPU minutes.
-     - attenuation and power rows on the tone; the Icarus test checks that no flop of the RTL or
-       the gate netlist toggles after ready while the samples stay in the window
+     - attenuation and power rows on the tone; the logic bench's wake case checks that no flop of
+       the RTL or the gate netlist toggles after ready while the samples stay in the window
    * - 26
      - One window decision fed the boost and converting flops directly. A decision within
        microvolts of the lower inner threshold, still resolving at the capturing edge, could leave
@@ -307,9 +307,10 @@ numbering follows on.
      - lo and hi are registered once and every state change is decoded from the copies; any other
        combination of the phase flops goes to SETTLE at the next edge. The register moves the end
        of CHARGE a cycle later, and SETTLE grows to 12 cycles (row 27).
-     - Icarus test of the slice control on the RTL and the gate netlist: forced splits both ways,
-       an unknown lo at the end of CHARGE, its flop resolving each way, and lo and hi changing at
-       the capturing edge; a check that lo and hi each drive one flop; wakeup rows
+     - logic bench on the RTL and the gate netlist: cases split_a and split_b (the forced splits),
+       unknown_lo (an unknown lo at the edge that ends CHARGE; a listed miss on the gate netlist),
+       resolve_0 and resolve_1 (its flop resolving each way) and edge (lo and hi changing at the
+       capturing edge); a test that lo and hi each drive one flop; wakeup rows
    * - 27
      - CHARGE ends about two cycles after the rail crosses the lower inner threshold (three with
        the registered decision), while 16 slices and the boost raise the rail by 45 to 140 mV a

@@ -61,6 +61,10 @@ to a data converter.
 | model: attenuation over the tone, and the count at ready | 26 dB or more | 45.9 dB (14) | 27.2 dB (14) | 48.1 dB (11) | model |
 | model: SNDR over the tone | 21 dB or more | 24.7 dB | 24.5 dB | 24.6 dB | model |
 | model: wake-up, larger of one from reset and one with a held count of 16 | 80 cycles | 60 (46, 60) | 58 (58, 51) | 77 (49, 77) | model |
+| logic_bench: failed checks of the logic bench, RTL and gate netlist | 0 | 0 of 6,959 (and the listed miss, 3 checks) | | | RTL and gate netlist around the model |
+| logic_reset: outputs unknown after rst_n, RTL and gate netlist | 0 | 0 | | | RTL and gate netlist |
+| flow_routing: detailed-routing violations | 0 | 0 | | | stock OpenROAD flow |
+| flow_slack_slow and flow_slack_fast: worst setup or hold slack, 5% derate | 0 ns or more | 0.298 ns (slow), 0.126 ns (fast) | | | stock OpenROAD flow |
 
 Every figure above comes from the run of `.ci/run` in a clean clone of commit e9052d6 with an
 empty HOME (eight cores, wall time 69 min 55 s, 389.6 CPU minutes), which ended SIGNOFF OPEN with
@@ -158,7 +162,9 @@ corner from a text file (`PARAMETERS`, one line a parameter: name, count, values
 a random offset for each comparator (`OFFSET_SIGMA` in volts and `SEED`). It runs in Icarus Verilog
 (`iverilog -g2012`), and it builds and runs in Verilator 5 with `--binary --timing`, where a
 scratch run of the tone at tt gave the same figures as Icarus. The model benches and the long
-records use Icarus.
+records use Icarus. A testbench can hang a load on the rail through the model's variable
+`rail_load` (in amperes, drawn from the rail; a negative value feeds it), as the transistor
+benches hang one on the rail node.
 
 The model integrates the rail in steps of 25 ps. Each equation takes its parameters from a block
 run that the model bench makes at the corner through signoff's header and netlist, so that the
@@ -245,8 +251,8 @@ An ideal 4-bit quantizer gives about 24.8 dB at -1 dBFS over a long record.
 ## Using it
 
 You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice with its XSPICE code models and its d_cosim
-library for Icarus Verilog (`ivlng`), Icarus Verilog, xschem, Yosys, Magic, Netgen, KLayout and
-`signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off.
+library for Icarus Verilog (`ivlng`), Icarus Verilog, xschem, Yosys, Magic, Netgen, KLayout, the
+stock OpenROAD flow under `FLOW_HOME` with OpenROAD, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 Run the tone at the typical corner, which prints its figures:
 
@@ -254,10 +260,17 @@ Run the tone at the typical corner, which prints its figures:
 make tone
 ```
 
-Run the tests of the measurements and the Icarus test of the slice control:
+Run the tests of the measurements:
 
 ```
 make test
+```
+
+Run the slice control's logic bench and reset test, and take it through the stock OpenROAD flow,
+each of which prints its figures:
+
+```
+signoff sim signoff/rind_flash.toml logic flow
 ```
 
 `make all` netlists the schematics, synthesises the slice control, and draws and extracts the
@@ -280,6 +293,14 @@ This writes `build/model/tt/spec/model_corners/tt/rind_flash_model.par`. Compile
 in the model's `PARAMETERS`. The parameters hold one corner's supply, and the model warns at enable
 when its supply input differs from it by more than 1%. `make linearity` and `make spectrum` run the long records
 below on the parameters of tt.
+
+The logic bench reads the model's parameters of all three corners from `tests/cases`. After a
+change to a block that the model characterises, write them again, which runs the model_corners
+bench at the three corners side by side (35 minutes of wall time here):
+
+```
+make logic-parameters
+```
 
 ## Layout
 
@@ -456,16 +477,82 @@ kit's Liberty file, Icarus Verilog compiles it with `spice/slice_ctrl_event.sv`,
 output by 0.3 ns, and ngspice's d_cosim runs it between bridges at half the supply
 (`spice/slice_ctrl_event.spice.in`).
 
-`tests/logic/slice_ctrl_tb.sv` tests the slice control in Icarus Verilog, on the RTL and on the
-gate netlist with the kit's cell models (`make test` runs it). It checks a wake-up from reset and
-that no flip-flop toggles after ready while the samples stay in the window, forces the two splits
-of the phase flops at the end of CHARGE, drives an unknown lo across the edge that ends CHARGE
-(with its flop also forced to resolve each way), and changes lo and hi at the capturing edge in
-TRACK. A further check reads the gate netlist and requires that lo and hi each drive the D pin of
-exactly one flip-flop. On the gate netlist the unknown lo is a listed miss: the cell models carry
-the unknown into the timer, whose two real outcomes (ready one edge apart) they cannot merge, so
-outer and ready stay unknown until en falls. The RTL passes that case, and the gate netlist passes
-it when the lo flop resolves either way.
+### Logic bench
+
+The slice control is verified by a self-checking bench around the real-number model
+(`benches/logic_tb.sv`), which the `logic` bench runs in Icarus Verilog on the RTL and again on
+the gate netlist with the kit's cell models (`python3 -m model.logic`). The model is the plant: its
+rail, bleed loop and window give lo and hi from the slices that the control turns on, with the
+parameters of each corner read from `tests/cases`. Beside the model runs a
+reference of the operation described under Operation. At each rising edge it takes the decisions
+and en that the control captures, and 1 ns after the edge it compares every output with every state
+that the operation allows. A decision captured as unknown, or marked as changing at the edge,
+splits the reference both ways, and the next outputs decide which way the control went. Each case
+also makes its own checks:
+
+| Case | Corners | What it checks |
+|---|---|---|
+| wake | tt, ss_cold, ff_hot | wake-up from reset at the corner's loads: ready after SETTLE and four samples inside the inner window, outer two edges before it, ready and its code within 80 cycles, no flop toggling after ready while the samples stay in the window, no step and every code within 1 LSB over 128 cycles |
+| reload | tt | a load of 2.5 slices after ready steps the count up and the count then holds; power-down removes the load, and the next wake-up reloads the stepped count at SETTLE and searches from it |
+| high | ff_hot | a load of 16 slices drives the count to 16, where it stays; the next wake-up without the load holds a count that is too high, searches down only until the rail is in the window, and reaches ready within 80 cycles |
+| low | ss_cold | a feed of 30 slices into the rail drives the count to 1, where it stays; the next wake-up holds a count that is too low and searches up |
+| slow | ss_cold | a load through CHARGE that the slices and the boost barely overcome, so that CHARGE lasts over 40 cycles and ends only on the window |
+| split_a, split_b | tt | the phase flops forced just after the edge that ends CHARGE to on=1 with boost and converting both 0 or both 1; the next edge goes to SETTLE and the reference finds the expected way out |
+| unknown_lo | tt | lo unknown from 0.2 ns before to 0.2 ns after the edge that ends CHARGE; every output known again and ready risen |
+| resolve_0, resolve_1 | tt | the same unknown lo with the lo flop's output forced to 0 or 1 just after the edge, as a flop that captures a resolving decision settles within the cycle |
+| glitch | tt | pulses on en shorter than a cycle, high and low, across a rising edge and between two |
+| en_fall | tt | en falling in BIAS, CHARGE, SETTLE, TRACK, a lockout before ready, between outer and ready, and after ready, each followed by a wake-up with the count held |
+| reset | tt | rst_n asserted after ready and in CHARGE: every output that of OFF at once, and the next wake-up from a count of 12 |
+| interrupted | tt | decisions forced from SETTLE on: samples outside the window through SETTLE, then a run of in-window samples broken by a sample above and one below; no step in SETTLE, and ready exactly after four in-window samples that follow the last lockout |
+| edge | tt | after ready, decisions that change 2 ps before, at and 2 ps after the capturing edge, and 400 samples of a seeded random walk of the rail's side |
+
+The reset test (`benches/logic_reset_tb.sv`) powers the control up with every flop and input
+unknown, asserts rst_n, releases it with en low and lo and hi still unknown, wakes the control,
+and asserts rst_n once more while it converts. It counts every output bit that is unknown at any
+edge from the first assertion of rst_n on.
+
+On the gate netlist the unknown_lo case is a listed miss in `signoff/pending`. The cell models
+carry the unknown into the timer and, through the mapped next-state logic, into the count, and
+cannot merge its two real outcomes (SETTLE one edge apart), so enables stay unknown and ready never
+rises. The RTL passes that case, and the gate netlist passes it when the lo flop resolves either way.
+The bench prints the miss's failed checks as `logic.listed_miss_failures`, apart from
+`logic.failures`, which the logic_bench row holds at zero. `tests/test_slice_ctrl.py` checks that lo
+and hi each drive the D pin of exactly one flip-flop of the gate netlist.
+
+The `logic` bench runs once, at no corner, and cannot make the model's block runs of all three
+corners in its time, so it reads parameter files that `make logic-parameters` writes into
+`tests/cases` from the model_corners bench at each corner. The committed files come from
+model_corners runs of the circuit of commit e5d5f02, whose model figures equal those of the CI run
+of commit e9052d6 (45.9, 27.2 and 48.1 dB of model attenuation). They must be written again after
+a change to a block that the model characterises.
+
+In the run named under Results the wake-ups from reset reached ready at counts of 12, 14 and 11
+at tt, ss_cold and ff_hot, as on the transistors, with ready and its code after 45, 57 and 48
+cycles. The held count of
+16 at ff_hot searched down to 11 and reached ready after 76 cycles. Two of its samples in SETTLE
+read below the window while the fully driven bleed undershot after the CHARGE overshoot, which
+SETTLE ignores. The held count of 1 at ss_cold climbed to 16 and stepped back to 15 (104
+cycles). The whole bench takes about one CPU minute.
+
+### Flow
+
+The slice control goes through the stock OpenROAD flow with the kit's sg13g2_stdcell library by
+`flow/run.sh`, with its configuration and constraints in `flow/`. The clock runs at 200 MHz, lo and
+hi arrive 2.5 ns after the rising edge (the window decides at the falling edge), en and rst_n are
+false paths, and every output drives 0.02 pF. The flow repairs at its slow and fast library
+corners, and the script then times the routed layout with one corner loaded at a time and a 5%
+derate on early and late paths. Outputs stay in `build/flow`.
+
+| Figure | Value |
+|---|---|
+| die | 119.04 by 117.18 um, core 84.48 by 79.38 um |
+| cells | 179, 2,687 um2 (40% of the core), and fillers |
+| detailed-routing violations | 0 |
+| worst slack, slow corner | 0.298 ns (hold, en_meta to en_sync); setup 2.54 ns |
+| worst slack, fast corner | 0.126 ns (hold, the same path); setup 2.52 ns |
+
+Both slacks use the flow's typical RC extraction at each library corner. The flow takes about
+100 s of wall time on one thread.
 
 ## Testbenches
 
@@ -479,6 +566,8 @@ it when the lo flop resolves either way.
 | startup | `benches/startup.sp` | bias with sa_core as its load, enable step and 10 us supply ramp, and the boost switched while the rail ramps |
 | model_corners | `python3 -m model.bench corners` | block runs of the converter, the core with the bias, the window and the slice control at the corner (`benches/model_*.sp` and the window bench), the model's parameters, and the model's tone and two wake-ups |
 | model | `python3 -m model.bench model` | the same at tt, with the tone bench's deck on the kit's transistors beside them, and the model's tone again at the transistors' count |
+| logic | `python3 -m model.logic` | the slice control's bench around the model and its reset test, on the RTL and the gate netlist (see Logic bench), at no corner |
+| flow | `bash flow/run.sh` | the slice control through the stock OpenROAD flow, timed at its slow and fast library corners (see Flow), at no corner |
 
 The tone and wakeup benches write their waveforms to the run folder, and the measurements in
 `measure/` compute the figures from the raw time points. Per-cycle charges are integrated from one
@@ -514,6 +603,8 @@ machine of eight cores:
 | offset, one seed | 17 s |
 | window, one seed of four thresholds | about 20 s |
 | loop | 5 s |
+| logic, every case on the RTL and the gate netlist | about 1 min |
+| flow | about 100 s |
 | startup, three cases | about 30 s |
 
 The budgets are 80 CPU minutes for the tone and 40 for the wake-up at every corner. The same
@@ -540,6 +631,7 @@ is a deliberate test bug, and its row must then fail.
 |---|---|---|
 | `tests/faults/ctop_to_vss.patch` | the divider's compensation capacitor tied to vss, in the schematic and the layout | phase_margin (23.6 degrees at tt) |
 | `tests/faults/rail_riser_via.patch` | the rail riser's Via4 and TopVia1 left out of the layout | LVS of `signoff/sa_core.toml` |
+| `tests/faults/count_cleared_at_power_down.patch` | the power-down branch of the slice control also loads the count's reset value, so a wake-up no longer reloads the held count | logic_bench: 14 failed checks, in the reload, high, low and en_fall cases on the RTL and the gate netlist (a scratch run of the bench on a patched copy) |
 | `tests/faults/ladder_segment.patch` | the ladder segment R8 ten times too long (an exponent typed one too high) | model_sndr: the model's SNDR falls to 10.0, 11.6 and 10.0 dB at tt, ss_cold and ff_hot in the CI run named under Results |
 
 ## Open items

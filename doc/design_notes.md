@@ -74,11 +74,26 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | ready stayed high for one cycle while pd discharged the rail at power-down | pd came straight from the synchroniser, while ready was cleared one edge later | ready is gated by the synchronised enable, so it falls with pd |
 | A change to the RTL did not reach the event model in an incremental build, so a wake-up run simulated the old logic | `slice_ctrl.v`, written by the same Yosys run as `slice_ctrl.json`, had a rule without a recipe, so make kept its old time and did not rebuild the flattened netlist | One grouped rule writes both files |
 | The tone at tt gave 15.0 dB of attenuation with the slice control on the kit's transistors, against 37.8 dB with its event model, and its supply drew 70 to 190 fC more in the four cycles after ready than in the later ones (a run of the design before the registered decisions) | The event model draws nothing from vdd, so the logic's charge had been left out. In the first cycles of the record the timer ran the 4-cycle lockout as ready rose, and the window's tap switch, driven by ready, moved its preamp gates. Both were found by reading the RTL and the top level; their shares of the extra charge were not separated by simulation | The slice control moves the taps through its own output outer on the fourth in-window sample, locks out 2 cycles and raises ready as that lockout ends, so the timer holds and no tap moves from ready on; the tone runs the gate netlist on the kit's transistors at every corner. In CI of commit fb67371 the first cycles of the record differ from the median by at most 8 fC at any corner, the logic's own per-cycle charge varies by 0.35 to 0.73 fC RMS, and the attenuation is 32.9, 38.0 and 38.2 dB at tt, ss_cold and ff_hot |
-| One window decision fed the boost and converting flops with no register of its own, and the same held for step, up and down in TRACK | A decision still resolving at the capturing edge (0.83 V of 1.14 V in a window run at ss_cold) can be read low by one flop and not low by the other, which leaves on without boost or converting: the bleed held, the converter stopped and the rail charging towards vdd until en toggles. No term of the RTL left that state, and the event model, which reads lo at exactly vdd/2 with no cell delays, could not show it | lo and hi are registered once and every state change is decoded from the copies; a phase-flop combination outside the four phases goes to SETTLE at the next edge. The Icarus test of the slice control forces both splits and an unknown lo, on the RTL and on the gate netlist, and checks that lo and hi each drive the D pin of one flop |
+| One window decision fed the boost and converting flops with no register of its own, and the same held for step, up and down in TRACK | A decision still resolving at the capturing edge (0.83 V of 1.14 V in a window run at ss_cold) can be read low by one flop and not low by the other, which leaves on without boost or converting: the bleed held, the converter stopped and the rail charging towards vdd until en toggles. No term of the RTL left that state, and the event model, which reads lo at exactly vdd/2 with no cell delays, could not show it | lo and hi are registered once and every state change is decoded from the copies; a phase-flop combination outside the four phases goes to SETTLE at the next edge. The Icarus test of the slice control (whose cases the logic bench took over) forces both splits and an unknown lo, on the RTL and on the gate netlist, and checks that lo and hi each drive the D pin of one flop |
 | The Icarus test found a state with outer high and ready low that in-window samples never left | The in-window count ran only while outer was low, so once outer was up only an out-of-window sample (a step) or en could end the state. Only an upset reaches it | The count runs while ready is low instead, so such a state wraps through a lockout into ready |
 | In the first wake-up runs with the registered decision the count stepped the wrong way after SETTLE: 12 to 11 at tt, and 12 to 11, 13 and 15 at ss_cold (70 cycles) | CHARGE now ends about three cycles after the rail crosses the lower inner threshold (the window's preamp lags the ramp by a cycle, and the decision is registered), so the rail overshoots to 1.14 V at tt, 1.08 V at ss_cold and 1.25 V at ff_hot. After the bleed has drained the overshoot, the window keeps reading hi for about 4 cycles at tt, 3 at ff_hot and 6 at ss_cold (hi with the rail at 0.887 V, then two in-window reads at 0.889 V), and the register moved the first counted sample a cycle earlier. Seen in scratch wake-up runs that saved the window's outputs | SETTLE lasts 12 cycles. The wake-ups then reach ready at the counts of the design before the register (12, 14 and 11 at tt, ss_cold and ff_hot) in 52, 60 and 50 cycles, and a count of 16 held into a wake-up at ff_hot takes 71 cycles (scratch `signoff sim` runs of the wake-up bench; the held 16 from a copy whose reset count is 16) |
 | The event model's outputs lagged their clock edge by about 1.3 ns, not the 0.3 ns that the model sets | The input adc_bridge had no delay set and took XSPICE's default of 1 ns | The input bridge's delays are 1 ps, and the model adds the cells' clock-to-output delay once |
 | A leaner gate netlist was sought for the tone, which now simulates the slice control's transistors | The 28 flops are 896 of the slice control's 1,444 transistors, and the rest was already near a hand mapping | Not kept: about 40 ABC scripts gave 1,418 to 1,702 transistors, and the best saved 1.8% with a script of 40 commands, checked equivalent to the RTL by induction in ABC |
+
+## Logic bench and flow
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first logic bench did not compile in Icarus: syntax errors at a task port and a variable | wildcard, matches, within and inside are SystemVerilog keywords | Other names |
+| The count read from the enables came out as 16 at SETTLE and 18 at ready, more than 16 enables | Icarus 13 misreads a part select of an array element inside a function | Each function copies the element into a variable first |
+| Icarus stopped with an assertion in its elaborator | A member select of an element of an array of packed structs | The element is copied into a variable first |
+| Every forced sequence of window decisions ran one sample early, so the decisions meant to change 2 ps around the capturing edge changed after the falling edge, and the first decision of each sequence was never captured | A force follows its right-hand side, and the task's argument took the next sample's value as soon as the task was called again | Each decision is forced as a constant |
+| The bench missed a slice control whose ready term lacked the in-window sample, planted in a scratch copy | No case had a sample outside the window within the run of in-window samples before ready | The interrupted case breaks that run with a sample above and one below the window |
+| The held count of 16 at ff_hot did not read high in every sample of SETTLE, as the case first required: two samples read below the window | After the CHARGE overshoot the fully driven bleed undershoots to about 0.896 V before the loop settles, in the model at ff_hot | No design change, because SETTLE ignores those samples. The case now requires the first sample after SETTLE to be high and prints how many samples of SETTLE read high (10 of 12) |
+| A feed of 16 slices into the rail left the count at 4, not 1, at ss_cold | At a count of 4 the bleed and the converter took the feed, and the rail sat inside the window | A feed of 30 slices |
+| The first flow runs left a Metal3 spacing violation after 21 detailed-routing iterations | The platform's tracks run Metal1 on a 0.48 um pitch and Metal2 on 0.42 um, the other way round from the cells' pins, and global routing reserved only 5% of each layer. Both were changed in one scratch run, so which one mattered is not known | Tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, and a layer adjustment of 0.3: clean after 4 iterations |
+| The core lost a row of cells in the floorplan | A core starting at y = 17.64 um was moved to the row grid at 18.90 um | The core's corner lies on the 3.78 um row grid and the 0.48 um site pitch |
+| The flow's slack printed about 10^9 times too large | The report script converted OpenSTA's slack to nanoseconds a second time | The script uses OpenSTA's value as it is |
 
 ## Benches
 
