@@ -292,35 +292,17 @@ module logic_tb #(
     return $countones(seen[21:6]);
   endfunction
 
-  function automatic bit converting_at(input int e);
+  function automatic bit high_at(input int e, input int index);
     logic [21:0] seen;
     seen = out_at[e];
-    return seen[3] === 1'b1;
+    return seen[index] === 1'b1;
   endfunction
 
-  function automatic bit ready_at(input int e);
-    logic [21:0] seen;
-    seen = out_at[e];
-    return seen[2] === 1'b1;
-  endfunction
-
-  function automatic bit boost_at(input int e);
-    logic [21:0] seen;
-    seen = out_at[e];
-    return seen[1] === 1'b1;
-  endfunction
-
-  function automatic bit pd_at(input int e);
-    logic [21:0] seen;
-    seen = out_at[e];
-    return seen[4] === 1'b1;
-  endfunction
-
-  function automatic bit outer_at(input int e);
-    logic [21:0] seen;
-    seen = out_at[e];
-    return seen[0] === 1'b1;
-  endfunction
+  function automatic bit converting_at(input int e); return high_at(e, 3); endfunction
+  function automatic bit ready_at(input int e); return high_at(e, 2); endfunction
+  function automatic bit boost_at(input int e); return high_at(e, 1); endfunction
+  function automatic bit pd_at(input int e); return high_at(e, 4); endfunction
+  function automatic bit outer_at(input int e); return high_at(e, 0); endfunction
 
   // Wait for edges, each observed
   task automatic edges(input int n);
@@ -337,14 +319,10 @@ module logic_tb #(
     en = value;
   endtask
 
-  // Wake up and wait for ready
-  // Returns the edges of the first sampling of en, of SETTLE's start and of ready, or -1 for
-  // ready when it has not risen within limit edges.
-  task automatic wake(input int limit, output int start, output int settle, output int ready_edge);
-    set_en(1'b1);
-    @(posedge clk);
-    #1100;
-    start = edge_n;
+  // Wait for ready
+  // Returns the edges at which SETTLE starts and ready rises, or -1 for either that has not
+  // happened within limit edges.
+  task automatic follow(input int limit, output int settle, output int ready_edge);
     settle = -1;
     ready_edge = -1;
     for (int k = 0; k < limit && ready_edge < 0; k++) begin
@@ -354,6 +332,15 @@ module logic_tb #(
       if (ready_at(edge_n))
         ready_edge = edge_n;
     end
+  endtask
+
+  // Wake up and wait for ready
+  // start is the edge that first samples en.
+  task automatic wake(input int limit, output int start, output int settle, output int ready_edge);
+    set_en(1'b1);
+    edges(1);
+    start = edge_n;
+    follow(limit, settle, ready_edge);
   endtask
 
   // Check one wake-up
@@ -491,11 +478,7 @@ module logic_tb #(
     check(converting_at(edge_n) && !boost_at(edge_n) && count_at(edge_n) < 16,
           $sformatf("edge after the split is not SETTLE: %s", outputs_text(out_at[edge_n])));
     start = edge_n;
-    ready_edge = -1;
-    for (int k = 0; k < 80 && ready_edge < 0; k++) begin
-      edges(1);
-      if (ready_at(edge_n)) ready_edge = edge_n;
-    end
+    follow(80, settle, ready_edge);
     check(ready_edge > 0, "ready never rose after the split");
     edges(4);
     check(!reference_lost && candidates == 1 && taken_branch() == branch,
@@ -527,11 +510,7 @@ module logic_tb #(
       before_release();
       release `LO_Q;
     end
-    ready_edge = -1;
-    for (int k = 0; k < 80 && ready_edge < 0; k++) begin
-      edges(1);
-      if (ready_at(edge_n)) ready_edge = edge_n;
-    end
+    follow(80, settle, ready_edge);
     check(ready_edge > 0, "ready never rose after the unknown lo");
     edges(8);
     check($isunknown(outputs) == 0, $sformatf("an output is still unknown: %s", outputs_text(outputs)));
@@ -756,15 +735,9 @@ module logic_tb #(
         #1500 en = 1'b0;
         #2000 en = 1'b1;
         start = edge_n + 1;
-        settle = -1;
-        ready_edge = -1;
         edges(2);
         check(!ready_at(edge_n), "ready stayed up through a low pulse of en");
-        for (int k = 0; k < 200 && ready_edge < 0; k++) begin
-          edges(1);
-          if (settle < 0 && converting_at(edge_n) && !converting_at(edge_n - 1)) settle = edge_n;
-          if (settle > 0 && ready_at(edge_n)) ready_edge = edge_n;
-        end
+        follow(200, settle, ready_edge);
         check(settle > 0 && count_at(settle) == last,
               $sformatf("count %0d at SETTLE after the pulse, %0d held", settle > 0 ? count_at(settle) : -1, last));
         check_wake("wake-up after the pulse", start, settle, ready_edge, 1);
@@ -858,14 +831,8 @@ module logic_tb #(
         edges(2);
         @(negedge clk);
         #100 rst_n = 1'b1;
-        settle = -1;
-        ready_edge = -1;
         start = edge_n + 1;
-        for (int k = 0; k < 200 && ready_edge < 0; k++) begin
-          edges(1);
-          if (settle < 0 && converting_at(edge_n) && !converting_at(edge_n - 1)) settle = edge_n;
-          if (settle > 0 && ready_at(edge_n)) ready_edge = edge_n;
-        end
+        follow(200, settle, ready_edge);
         check(settle > 0 && count_at(settle) == RESET_COUNT,
               $sformatf("count %0d at SETTLE after reset", settle > 0 ? count_at(settle) : -1));
         check_wake("wake-up after reset", start, settle, ready_edge, 1);
