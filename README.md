@@ -66,10 +66,11 @@ to a data converter.
 | flow_routing: detailed-routing violations | 0 | 0 | | | stock OpenROAD flow |
 | flow_slack_slow and flow_slack_fast: worst setup or hold slack, 5% derate | 0 ns or more | 0.298 ns (slow), 0.126 ns (fast) | | | stock OpenROAD flow |
 
-Every figure above comes from the run of `.ci/run` in a clean clone of commit e9052d6 with an
-empty HOME (eight cores, wall time 69 min 55 s, 389.6 CPU minutes), which ended SIGNOFF OPEN with
-only listed items open. Its transistor figures are the same, digit for digit, as those of the CI
-run of commit 0cb7d84, before the model was added. Every bench that holds
+Every figure above comes from the run of `.ci/run` in a clean clone of commit 4c03e2a with an
+empty HOME (eight cores, wall time 123 min 6 s, 591.8 CPU minutes), which ended SIGNOFF OPEN with
+only listed items open. Its transistor and model figures are the same, to the digits given here,
+as those of the CI run of commit e9052d6, whose transistor figures were the same, digit for digit,
+as those of the CI run of commit 0cb7d84, before the model was added. Every bench that holds
 sa_core (tone, wakeup, loop, startup) simulated the extracted core, with the other blocks from
 their schematics. Those figures are therefore from the extracted core, although signoff's own
 table names their netlist "schematic", because most of each bench still is, and the table's
@@ -615,12 +616,17 @@ wake-up (CI runs of commits 60bb0a2 and fb67371), within the tenth that the merg
 meant to keep. The tone has 2,633 transistors, of which the slice control's kit cells are 1,442, and
 device evaluation takes about 91% of its time. A leaner gate netlist was sought and not found: the
 28 flip-flops are 896 of the slice control's transistors, and the best synthesis script saved 1.8%
-(see `doc/design_notes.md`). CI prints nproc, its wall time and its total CPU time at its end: 69
-minutes 55 seconds and 389.6 CPU minutes on eight cores for commit e9052d6, with the model benches and the ladder fault,
+(see `doc/design_notes.md`). CI prints nproc, its wall time and its total CPU time at its end: 123 min 6 s
+and 591.8 CPU minutes on eight cores for commit 4c03e2a, with the logic bench, the flow and the
+logic fault; 69 minutes 55 seconds and 389.6 CPU minutes for commit e9052d6, with the model benches and the ladder fault,
 which reruns the model_corners bench at every corner; 38 minutes 9 seconds and 187.0 CPU minutes for
 commit 0cb7d84 and 55 minutes 25 seconds and 271.6 CPU minutes for commit 60bb0a2, before the model.
 A machine with two cores would take about three hours of wall time for today's work, past CI's
-limit of 120 minutes.
+limit of 120 minutes. The CI run of commit 4c03e2a took 123 minutes on eight cores, past the
+95-minute target and the 120-minute limit, although the logic bench, the flow and the logic fault
+add about 6 CPU minutes: its spec check took 73 minutes and its faults 49, and this machine ran the
+model_corners converter deck in 25 minutes that day, against 13 to 14 in the CI run of commit
+e9052d6. The CI time is listed in `signoff/pending`.
 
 ### Planted faults
 
