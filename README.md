@@ -597,10 +597,10 @@ machine of eight cores:
 
 | Bench | CPU time |
 |---|---|
-| tone, whole IP with the slice control on the kit's transistors | 41.6, 43.4 and 39.7 min at tt, ss_cold and ff_hot with the extracted core, in the CI run named under Results; 35.4, 37.3 and 33.8 min in the CI run of commit 0cb7d84; 52.2, 54.2 and 50.8 min for the same simulations in the CI run of commit 60bb0a2; 50.5, 53.2 and 49.4 min with the schematic core in the CI run of commit fb67371 |
-| wakeup, whole IP with the slice control as an event model | 8.5, 9.1 and 8.2 min with the extracted core in the CI run named under Results; 7.5, 7.6 and 7.1 min in the CI run of commit 0cb7d84; 11.6, 12.0 and 11.2 min in the CI run of commit 60bb0a2; 10.7, 11.2 and 10.7 min with the schematic core |
-| model_corners, block runs and the model at one corner | 18 to 20 min of wall time at each corner in the CI run named under Results, of which the converter deck took 13 to 14 min (13.4, 14.0 and 13.0 CPU min of ngspice's analysis) and the model's three cases a few seconds |
-| model, at tt | 43 min of wall time, the transistor tone (41.7 CPU min) running beside the block runs |
+| tone, whole IP with the slice control on the kit's transistors | 60.2, 62.4 and 59.0 min at tt, ss_cold and ff_hot with the extracted core, in the CI run named under Results; 41.6, 43.4 and 39.7 min in the CI run of commit e9052d6; 35.4, 37.3 and 33.8 min in the CI run of commit 0cb7d84; 52.2, 54.2 and 50.8 min for the same simulations in the CI run of commit 60bb0a2; 50.5, 53.2 and 49.4 min with the schematic core in the CI run of commit fb67371 |
+| wakeup, whole IP with the slice control as an event model | 13.5, 15.0 and 13.6 min with the extracted core in the CI run named under Results; 8.5, 9.1 and 8.2 min in the CI run of commit e9052d6; 7.5, 7.6 and 7.1 min in the CI run of commit 0cb7d84; 11.6, 12.0 and 11.2 min in the CI run of commit 60bb0a2; 10.7, 11.2 and 10.7 min with the schematic core |
+| model_corners, block runs and the model at one corner | 18 to 20 min of wall time at each corner in the CI run of commit e9052d6, of which the converter deck took 13 to 14 min (13.4, 14.0 and 13.0 CPU min of ngspice's analysis) and the model's three cases a few seconds |
+| model, at tt | the transistor tone took 58.3 CPU min in the CI run named under Results, and the bench 43 min of wall time with a transistor tone of 41.7 CPU min in the CI run of commit e9052d6, the tone running beside the block runs |
 | offset, one seed | 17 s |
 | window, one seed of four thresholds | about 20 s |
 | loop | 5 s |
@@ -622,11 +622,11 @@ logic fault; 69 minutes 55 seconds and 389.6 CPU minutes for commit e9052d6, wit
 which reruns the model_corners bench at every corner; 38 minutes 9 seconds and 187.0 CPU minutes for
 commit 0cb7d84 and 55 minutes 25 seconds and 271.6 CPU minutes for commit 60bb0a2, before the model.
 A machine with two cores would take about three hours of wall time for today's work, past CI's
-limit of 120 minutes. The CI run of commit 4c03e2a took 123 minutes on eight cores, past the
-95-minute target and the 120-minute limit, although the logic bench, the flow and the logic fault
-add about 6 CPU minutes: its spec check took 73 minutes and its faults 49, and this machine ran the
-model_corners converter deck in 25 minutes that day, against 13 to 14 in the CI run of commit
-e9052d6. The CI time is listed in `signoff/pending`.
+limit of 120 minutes. The run of commit 4c03e2a is past the 95-minute target and the 120-minute
+limit, although the logic bench, the flow and the logic fault add about 6 CPU minutes: its spec
+check took 73 minutes and its faults 49, and the same simulations took about 1.5 times the CPU
+time of the run of commit e9052d6, as the model_corners converter deck did in a run outside CI that
+day (25 minutes against 13 to 14). The CI time is listed in `signoff/pending`.
 
 ### Planted faults
 
