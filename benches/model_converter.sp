@@ -5,7 +5,7 @@ rind-flash model parameters of the converter
 .include build/netlist/clock.spice
 .include spice/converter.spice
 
-* held levels and the tone's gate, written by the model bench into the run folder
+* held levels, the tone's gate and the piece's length, written by the model bench into the run folder
 .include converter_input.inc
 
 * differential input: the held level, or the gated tone from its segment's start

@@ -14,7 +14,7 @@ from measure.waveform import MeasurementError, read_table, rising_edges
 from . import converter, parameters, window
 from .figures import tone, wakeup
 from .run import compile_model, run_model, tool
-from .spice import ROOT, compose, environment, simulate
+from .spice import ROOT, compose, environment, simulate_all
 
 TONE_SHARE = 0.891251
 TONE_BIN = 63
@@ -37,30 +37,28 @@ def corner():
 
 
 def block_runs(folder, env, supply):
-    """Run every block of the model at this corner, and write its parameter file."""
+    """Run every block of the model at this corner, side by side, and write its parameter file."""
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     values = {"supply_nominal": supply["vdd"]}
 
-    # Converter on a held rail
-    place = folder / "converter"
-    place.mkdir(parents=True, exist_ok=True)
-    (place / "converter_input.inc").write_text(converter.stimulus(supply["vrefp"], supply["vrefn"], supply["vcm"]))
-    simulate("benches/model_converter.sp", place, header, netlist)
-    values.update(converter.parameters(read_table(place / "converter.dat", converter.COLUMNS), supply["vrefp"],
-                                       supply["vrefn"]))
+    # Converter on a held rail, in its pieces
+    runs = {}
+    for piece in converter.PIECES:
+        place = folder / f"converter_{piece}"
+        place.mkdir(parents=True, exist_ok=True)
+        (place / "converter_input.inc").write_text(
+            converter.stimulus(supply["vrefp"], supply["vrefn"], supply["vcm"], piece))
+        runs[piece] = ("benches/model_converter.sp", place)
 
     # Slices, bleed loop and bias
-    place = folder / "core"
-    log = simulate("benches/model_core.sp", place, header, netlist)
-    values.update(parameters.core(place, log))
+    runs["core"] = ("benches/model_core.sp", folder / "core")
 
-    # Window: thresholds by the window bench's own bisection, then its charge and lag
-    thresholds = simulate("benches/window.sp", folder / "window_thresholds", header, netlist)
+    # Window: thresholds by the window bench's own bisection, and its charge and lag
+    runs["window_thresholds"] = ("benches/window.sp", folder / "window_thresholds")
     place = folder / "window"
     place.mkdir(parents=True, exist_ok=True)
     (place / "window_input.inc").write_text(window.stimulus(supply["vdd"]))
-    simulate("benches/model_window.sp", place, header, netlist)
-    values.update(window.parameters(place, thresholds))
+    runs["window"] = ("benches/model_window.sp", place)
 
     # Slice control on the kit's transistors, its toggles from the RTL
     place = folder / "logic"
@@ -69,8 +67,15 @@ def block_runs(folder, env, supply):
     (place / "logic_input.inc").write_text(parameters.logic_sources(rows, supply["vdd"]))
     (place / "logic_input.txt").write_text("".join(" ".join(map(str, row)) + "\n" for row in rows))
     toggles = control_toggles(place)
-    simulate("benches/model_logic.sp", place, header, netlist)
-    values.update(parameters.logic(place, toggles))
+    runs["logic"] = ("benches/model_logic.sp", place)
+
+    logs = simulate_all(runs, header, netlist)
+    values.update(converter.parameters(
+        {piece: read_table(runs[piece][1] / "converter.dat", converter.COLUMNS) for piece in converter.PIECES},
+        supply["vrefp"], supply["vrefn"]))
+    values.update(parameters.core(runs["core"][1], logs["core"]))
+    values.update(window.parameters(runs["window"][1], logs["window_thresholds"]))
+    values.update(parameters.logic(runs["logic"][1], toggles))
 
     path = folder / "rind_flash_model.par"
     parameters.write(path, values)

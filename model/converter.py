@@ -7,6 +7,7 @@ from measure.waveform import MeasurementError, cycle_charge, rising_edges
 PERIOD = 5e-9
 FIRST_EDGE = PERIOD / 2
 HOLD = 2
+WARM = 2
 TONE_BIN = 23
 TONE_POINTS = 48
 TONE_SHARE = 0.891251
@@ -18,34 +19,48 @@ SHAPE_BINS = 20
 COLUMNS = ["clk", "rail_current", "supply_current", "vin"] + [f"v(xconv.q{k})" for k in range(1, 16)] \
     + ["v(xconv.t1)", "v(xconv.t15)"]
 
+# The run is cut into pieces that ngspice runs side by side, each from its own operating point: the
+# codes' centres and the tone, and the staircases of three groups of thresholds.
+PIECES = {
+    "charge": None,
+    "stairs_low": range(1, 6),
+    "stairs_middle": range(6, 11),
+    "stairs_high": range(11, 16),
+}
 
-def plan(vrefp, vrefn):
-    """Differential input of each cycle, and the segment that it belongs to.
 
-    First each code's centre for HOLD cycles, then a coherent near-Nyquist tone at -1 dBFS, then a
-    staircase across each threshold, finer and wider at the two ends, which set the full scale.
+def plan(vrefp, vrefn, piece):
+    """Differential input of each cycle of one piece of the run, and the segment that it belongs to.
+
+    The charge piece holds each code's centre for HOLD cycles, then a coherent near-Nyquist tone at
+    -1 dBFS. A staircase piece steps across each of its thresholds, finer and wider at the two ends,
+    which set the full scale, after WARM cycles at its first level that are not read.
     """
     lsb = 2 * (vrefp - vrefn) / 16
-    cycles = []
-    for code in range(16):
-        cycles += [("centre", code, (code - 7.5) * lsb)] * HOLD
     amplitude = TONE_SHARE * (vrefp - vrefn)
-    for sample in range(TONE_POINTS):
-        cycles.append(("tone", sample, None))
-    for threshold in range(1, 16):
+    thresholds = PIECES[piece]
+    cycles = []
+    if thresholds is None:
+        for code in range(16):
+            cycles += [("centre", code, (code - 7.5) * lsb)] * HOLD
+        for sample in range(TONE_POINTS):
+            cycles.append(("tone", sample, None))
+        return cycles, amplitude
+    for threshold in thresholds:
         span, size = (SPAN_END, STEP_END) if threshold in (1, 15) else (SPAN_MIDDLE, STEP_MIDDLE)
         for step in range(-span, span + 1):
             cycles.append(("stair", threshold, (threshold - 8) * lsb + step * size))
-    return cycles, amplitude
+    return [("warm", None, cycles[0][2])] * WARM + cycles, amplitude
 
 
-def stimulus(vrefp, vrefn, vcm):
-    """PWL of the held levels and of the tone's gate, each changing at a falling edge.
+def stimulus(vrefp, vrefn, vcm, piece):
+    """PWL of the held levels and of the tone's gate, each changing at a falling edge, and the
+    piece's length.
 
     The deck adds the gated tone to the levels in a behavioural source, so that the tone needs no
     breakpoints of its own.
     """
-    cycles, amplitude = plan(vrefp, vrefn)
+    cycles, amplitude = plan(vrefp, vrefn, piece)
     levels, gate = [], []
     for index, (segment, _, value) in enumerate(cycles):
         start, stop = index * PERIOD + (50e-12 if index else 0.0), (index + 1) * PERIOD
@@ -62,7 +77,8 @@ def stimulus(vrefp, vrefn, vcm):
 
 
 def start_of_tone(cycles):
-    return next(index for index, (segment, _, _) in enumerate(cycles) if segment == "tone") * PERIOD
+    """Start of the tone's segment, or 0 in a piece without one (its gate is then low throughout)."""
+    return next((index for index, (segment, _, _) in enumerate(cycles) if segment == "tone"), 0) * PERIOD
 
 
 def crossing(levels, high, beyond=None):
@@ -103,20 +119,44 @@ def low_pass(time, signal, lag):
     return out
 
 
-def parameters(columns, vrefp, vrefn):
-    """Charge per code, current shape, clock charge, DC thresholds, input lag and aperture."""
-    cycles, _ = plan(vrefp, vrefn)
-    time = columns["time"]
-    edges = rising_edges(time, columns["clk"], 0.5 * columns["clk"].max())
+def piece_edges(columns, cycles):
+    """The rising clock edges that start each cycle of a piece, and the one that ends it."""
+    edges = rising_edges(columns["time"], columns["clk"], 0.5 * columns["clk"].max())
     if edges.size < len(cycles) + 1:
         raise MeasurementError(f"the converter run holds {edges.size} edges, {len(cycles) + 1} are needed")
-    edges = edges[:len(cycles) + 1]
+    return edges[:len(cycles) + 1]
+
+
+def parameters(runs, vrefp, vrefn):
+    """Charge per code, current shape, clock charge, DC thresholds, input lag and aperture, from the
+    columns of each piece of the run, by name."""
+    if sorted(runs) != sorted(PIECES):
+        raise MeasurementError(f"the converter run has pieces {sorted(runs)}, not {sorted(PIECES)}")
+    lsb = 2 * (vrefp - vrefn) / 16
+    values = {}
+
+    # Thresholds' decisions on the staircases, from the staircase pieces
+    stair_levels, stair_states = {}, {}
+    for piece in PIECES:
+        if PIECES[piece] is None:
+            continue
+        cycles, _ = plan(vrefp, vrefn, piece)
+        edges = piece_edges(runs[piece], cycles)
+        states = decisions(runs[piece], edges[:-1])
+        for threshold in PIECES[piece]:
+            rows = [index for index, (segment, which, _) in enumerate(cycles)
+                    if segment == "stair" and which == threshold]
+            stair_levels[threshold] = np.array([cycles[index][2] for index in rows])
+            stair_states[threshold] = states[threshold - 1, rows]
+
+    columns = runs["charge"]
+    cycles, _ = plan(vrefp, vrefn, "charge")
+    time = columns["time"]
+    edges = piece_edges(columns, cycles)
     rail_current = -columns["rail_current"]
     charge = cycle_charge(time, rail_current, edges)
     supply = cycle_charge(time, columns["supply_current"], edges)
     states = decisions(columns, edges[:-1])
-    lsb = 2 * (vrefp - vrefn) / 16
-    values = {}
 
     # Charge and shape of each code's steady cycle
     steady = [index for index, (segment, code, _) in enumerate(cycles)
@@ -151,9 +191,8 @@ def parameters(columns, vrefp, vrefn):
     order = np.argsort(centres)
     offsets = []
     for threshold in range(1, 16):
-        rows = [index for index, (segment, which, _) in enumerate(cycles) if segment == "stair" and which == threshold]
         ideal = (threshold - 8) * lsb
-        level = crossing(np.array([cycles[index][2] for index in rows]), states[threshold - 1, rows])
+        level = crossing(stair_levels[threshold], stair_states[threshold])
         if level is None:
             level = crossing(centres[order], states[threshold - 1, np.array(steady)[order]], lsb / 2)
             if level is None:

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from measure.waveform import MeasurementError
@@ -12,6 +13,9 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.r
 CELLS = ("ladder", "comparator", "encoder", "sa_core", "window", "bias", "clock")
 OWN_CELL = re.compile(r"^\.include\s+build/netlist/(%s)\.spice\s*$" % "|".join(CELLS), re.I)
 ECHO = re.compile(r"^(\w+) = (\S+)$", re.M)
+# The block runs of the model benches run side by side at this lower priority, so that they fill the
+# cores that the transistor tones leave idle instead of slowing them: the tones set CI's wall time.
+BLOCK_NICE = 10
 ERROR = re.compile(r"^(error|.*\berror:)", re.I | re.M)
 
 
@@ -36,16 +40,20 @@ def compose(deck, header, netlist):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".include {STDCELLS}"] + body) + "\n"
 
 
-def simulate(deck, folder, header, netlist, timeout=3600):
-    """Run one deck in its own folder, and return the log with its echoed figures."""
+def simulate(deck, folder, header, netlist, timeout=3600, nice=0):
+    """Run one deck in its own folder, and return the log with its echoed figures.
+
+    With nice, ngspice runs at that lower priority, so that it takes only the cores that other
+    runs leave idle."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     name = Path(deck).stem
     (folder / f"{name}.sp").write_text(compose(ROOT / deck, header, netlist))
-    print(f"model: {name} in {folder}", flush=True)
+    # One write a line, so that the lines of runs side by side do not run together
+    print(f"model: {name} in {folder}\n", end="", flush=True)
     try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout)
+        result = subprocess.run(["nice", "-n", str(nice), "ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise MeasurementError(f"{name}: ngspice ran past {timeout} s") from None
     log = result.stdout + result.stderr
@@ -65,3 +73,15 @@ def echoed(log, name):
         return float(values[0])
     except ValueError:
         raise MeasurementError(f"{name} = {values[0]!r} is not a number") from None
+
+
+def simulate_all(runs, header, netlist, nice=BLOCK_NICE):
+    """Run decks side by side, each in its own folder, and return their logs by name.
+
+    runs maps a name to (deck, folder). Every run is waited for; the first failure, in the order of
+    runs, is raised after all have ended.
+    """
+    with ThreadPoolExecutor(len(runs)) as pool:
+        futures = {name: pool.submit(simulate, deck, folder, header, netlist, nice=nice)
+                   for name, (deck, folder) in runs.items()}
+    return {name: future.result() for name, future in futures.items()}

@@ -174,3 +174,25 @@ def test_crossing_of_a_staircase_and_its_ends():
     assert crossing(levels, [0, 0, 0, 0, 0], 0.5) == 4.5
     assert crossing(levels, [1, 1, 1, 1, 1], 0.5) == -4.5
     assert crossing(levels, [0, 1, 0, 1, 1], 0.5) is None
+
+
+def test_converter_pieces_cover_each_threshold_once():
+    from model.converter import PIECES, WARM, plan, stimulus
+    seen = []
+    for piece, thresholds in PIECES.items():
+        cycles, _ = plan(0.75, 0.45, piece)
+        assert f"cycles={len(cycles)} " in stimulus(0.75, 0.45, 0.6, piece)
+        if thresholds is None:
+            assert sorted({code for segment, code, _ in cycles if segment == "centre"}) == list(range(16))
+            assert sum(segment == "tone" for segment, _, _ in cycles) == 48
+            continue
+        assert [segment for segment, _, _ in cycles[:WARM]] == ["warm"] * WARM
+        assert cycles[0][2] == cycles[WARM][2]
+        seen += sorted({which for segment, which, _ in cycles if segment == "stair"})
+    assert sorted(seen) == list(range(1, 16))
+
+
+def test_converter_parameters_need_every_piece():
+    from model.converter import parameters
+    with pytest.raises(MeasurementError):
+        parameters({"charge": {}}, 0.75, 0.45)

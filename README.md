@@ -169,7 +169,9 @@ benches hang one on the rail node.
 
 The model integrates the rail in steps of 25 ps. Each equation takes its parameters from a block
 run that the model bench makes at the corner through signoff's header and netlist, so that the
-extracted core is the one characterised:
+extracted core is the one characterised. The block runs, the converter's three pieces among them,
+run side by side, each in its own folder on one ngspice thread, at a lower priority (nice 10), so
+that they take the cores that the transistor tones leave idle:
 
 | Part | Equation | Block run (deck) |
 |---|---|---|
@@ -179,7 +181,7 @@ extracted core is the one characterised:
 | bleed | d ln I_b / dt = (ln max(I_static(V), I_floor) - ln I_b) / tau_b; I_b = 0 while held | the same deck: DC sweep with the loop released (I_static); the rail's admittance from 10 kHz to 120 MHz fitted with C_rail and one pole (tau_b); the drain of a 1.13 V rail after CHARGE fitted for I_floor |
 | rail | C_rail dV/dt = I_slices + I_boost - I_held - I_b - G_div V - I_conv | G_div, the window divider's load, from the window deck |
 | converter | Q[n] = (Q_code[c_n] + q_flip abs(c_n - c_n-1)) V / 0.9, spread over the cycle by a measured shape of 20 bins | converter and clock block on a held 0.90 V rail, with the tone bench's code loads: two cycles at each code's centre, a coherent near-Nyquist tone (`benches/model_converter.sp`) |
-| comparators | decision at t_edge + t_ap of the input through a low-pass tau_in, against (k - 8)(refp - refn) / 8 + dV_k + offset_k | the same deck: a staircase across each threshold (dV_k), and the tone's 720 decisions (tau_in and t_ap) |
+| comparators | decision at t_edge + t_ap of the input through a low-pass tau_in, against (k - 8)(refp - refn) / 8 + dV_k + offset_k | the same deck in three more pieces, each of five staircases: a staircase across each threshold (dV_k), after two cycles at the piece's first level; and the tone's 720 decisions (tau_in and t_ap) |
 | encoder | three-input majority, one-hot top, registered at the next edge | none |
 | window | lo and hi at the falling edge, from the rail through a lag tau_w, against its four thresholds chosen by outer | the window bench's own bisection (`benches/window.sp`); a rail step for tau_w (`benches/model_window.sp`) |
 | supply | Q_supply[n] = integral of (I_slices + I_boost + I_bias) dt - C_p(N) dV + Q_window(V, outer) + Q_logic + Q_clock | C_p from the core deck's admittance from the rail to the core's and the bias's supply, all slices on and off; Q_window from a 1 mV staircase of the rail at each setting of outer; Q_clock from the converter deck |
@@ -297,7 +299,8 @@ below on the parameters of tt.
 
 The logic bench reads the model's parameters of all three corners from `tests/cases`. After a
 change to a block that the model characterises, write them again, which runs the model_corners
-bench at the three corners side by side (35 minutes of wall time here):
+bench at the three corners side by side (9 min 24 s of wall time and 68.6 CPU minutes here, on the
+working tree of the commit that cut the converter deck into pieces):
 
 ```
 make logic-parameters
@@ -523,9 +526,13 @@ and hi each drive the D pin of exactly one flip-flop of the gate netlist.
 The `logic` bench runs once, at no corner, and cannot make the model's block runs of all three
 corners in its time, so it reads parameter files that `make logic-parameters` writes into
 `tests/cases` from the model_corners bench at each corner. The committed files come from
-model_corners runs of the circuit of commit e5d5f02, whose model figures equal those of the CI run
-of commit e9052d6 (45.9, 27.2 and 48.1 dB of model attenuation). They must be written again after
-a change to a block that the model characterises.
+model_corners runs on the working tree of the commit that cut the converter deck into pieces; their
+parameters differ from those of the circuit of commit e5d5f02, whose model figures equal those of
+the CI run of commit e9052d6 (45.9, 27.2 and 48.1 dB of model attenuation), by at most 0.2% in the
+charge of a flipped decision, in the ninth decimal of the current's shape, and at ss_cold by one step of
+comparator 6's staircase (its threshold from -1 to +1 mV from ideal), because each piece starts from
+its own operating point. They must be written again after a change to a block that the model
+characterises.
 
 In the run named under Results the wake-ups from reset reached ready at counts of 12, 14 and 11
 at tt, ss_cold and ff_hot, as on the transistors, with ready and its code after 45, 57 and 48
@@ -599,7 +606,7 @@ machine of eight cores:
 |---|---|
 | tone, whole IP with the slice control on the kit's transistors | 60.2, 62.4 and 59.0 min at tt, ss_cold and ff_hot with the extracted core, in the CI run named under Results; 41.6, 43.4 and 39.7 min in the CI run of commit e9052d6; 35.4, 37.3 and 33.8 min in the CI run of commit 0cb7d84; 52.2, 54.2 and 50.8 min for the same simulations in the CI run of commit 60bb0a2; 50.5, 53.2 and 49.4 min with the schematic core in the CI run of commit fb67371 |
 | wakeup, whole IP with the slice control as an event model | 13.5, 15.0 and 13.6 min with the extracted core in the CI run named under Results; 8.5, 9.1 and 8.2 min in the CI run of commit e9052d6; 7.5, 7.6 and 7.1 min in the CI run of commit 0cb7d84; 11.6, 12.0 and 11.2 min in the CI run of commit 60bb0a2; 10.7, 11.2 and 10.7 min with the schematic core |
-| model_corners, block runs and the model at one corner | 18 to 20 min of wall time at each corner in the CI run of commit e9052d6, of which the converter deck took 13 to 14 min (13.4, 14.0 and 13.0 CPU min of ngspice's analysis) and the model's three cases a few seconds |
+| model_corners, block runs and the model at one corner | 5 min 44 s of wall time and 24.3 CPU min at tt in `signoff sim` on the working tree of the commit that cut the converter deck into four pieces run side by side, the pieces 3.8 to 5.5 CPU min of ngspice's analysis each; before, 18 to 20 min of wall time at each corner in the CI run of commit e9052d6, of which the converter deck in one piece took 13 to 14 min (13.4, 14.0 and 13.0 CPU min) and the model's three cases a few seconds |
 | model, at tt | the transistor tone took 58.3 CPU min in the CI run named under Results, and the bench 43 min of wall time with a transistor tone of 41.7 CPU min in the CI run of commit e9052d6, the tone running beside the block runs |
 | offset, one seed | 17 s |
 | window, one seed of four thresholds | about 20 s |
