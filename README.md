@@ -58,7 +58,7 @@ to a data converter.
 | window thresholds, sigma of 30 seeds: outer lo, outer hi, inner lo, inner hi | 1 mV | 0.59, 0.78, 0.59, 0.79 mV | 0.56, 0.72, 0.55, 0.72 mV | 0.66, 0.90, 0.67, 0.93 mV | schematic |
 | window thresholds, worst distance from nominal over 30 seeds | 3 mV | 1.66 mV | 1.73 mV | 2.40 mV | schematic |
 | model_agreement: the model's attenuation at the transistor tone's count, against the transistors' | 3 dB | 0.53 dB (32.8 against 33.3 dB at a count of 12) | | | model and extracted core |
-| model: attenuation over the tone, and the count at ready | 26 dB or more | 45.9 dB (14) | 27.2 dB (14) | 48.1 dB (11) | model |
+| model: attenuation over the tone, and the count at ready | 26 dB or more | 45.9 dB (14) | 27.1 dB (14) | 48.1 dB (11) | model |
 | model: SNDR over the tone | 21 dB or more | 24.7 dB | 24.5 dB | 24.6 dB | model |
 | model: wake-up, larger of one from reset and one with a held count of 16 | 80 cycles | 60 (46, 60) | 58 (58, 51) | 77 (49, 77) | model |
 | logic_bench: failed checks of the logic bench, RTL and gate netlist | 0 | 0 of 6,959 (and the listed miss, 3 checks) | | | RTL and gate netlist around the model |
@@ -66,11 +66,13 @@ to a data converter.
 | flow_routing: detailed-routing violations | 0 | 0 | | | stock OpenROAD flow |
 | flow_slack_slow and flow_slack_fast: worst setup or hold slack, 5% derate | 0 ns or more | 0.298 ns (slow), 0.126 ns (fast) | | | stock OpenROAD flow |
 
-Every figure above comes from the run of `.ci/run` in a clean clone of commit 4c03e2a with an
-empty HOME (eight cores, wall time 123 min 6 s, 591.8 CPU minutes), which ended SIGNOFF OPEN with
-only listed items open. Its transistor and model figures are the same, to the digits given here,
-as those of the CI run of commit e9052d6, whose transistor figures were the same, digit for digit,
-as those of the CI run of commit 0cb7d84, before the model was added. Every bench that holds
+Every figure above comes from the run of `.ci/run` in a clean clone of commit 50bc2c5 with an
+empty HOME (eight cores, wall time 62 min 34 s, 418.6 CPU minutes), which ended SIGNOFF OPEN with
+only listed items open. Its transistor figures are the same, to the digits given here, as those of
+the CI runs of commits 4c03e2a and e9052d6, whose transistor figures were the same, digit for
+digit, as those of the CI run of commit 0cb7d84, before the model was added. Its model figures are
+the same as those runs' but for the model's attenuation at ss_cold, 27.1 dB against 27.2, since
+commit 50bc2c5 runs the converter's block run in pieces (see Real-number model). Every bench that holds
 sa_core (tone, wakeup, loop, startup) simulated the extracted core, with the other blocks from
 their schematics. Those figures are therefore from the extracted core, although signoff's own
 table names their netlist "schematic", because most of each bench still is, and the table's
@@ -201,7 +203,7 @@ the transistors with the extracted core; the run is named under Results):
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | count at ready in the tone, model (transistors) | 14 (12) | 14 (16) | 11 (12) |
-| attenuation, model (transistors) | 45.9 (33.3) dB | 27.2 (38.4) dB | 48.1 (38.5) dB |
+| attenuation, model (transistors) | 45.9 (33.3) dB | 27.1 (38.4) dB | 48.1 (38.5) dB |
 | attenuation with the model's count held at the transistors' | 32.8 dB | | |
 | SNDR, model (transistors) | 24.7 (24.7) dB | 24.5 (24.5) dB | 24.6 (24.6) dB |
 | supply power, model (transistors) | 2.01 (1.86) mW | 1.32 mW | 2.75 mW |
@@ -218,7 +220,7 @@ threshold, in the model as on the transistors, and the model stops at other coun
 transistors at tt and ss_cold. The model bench therefore compares the two attenuations with the
 model's count held at the one that the transistor tone reached (12 at tt), and prints the
 free-running model's figures beside them. At ss_cold the free-running model stops at 14 with the
-rail 0.6 mV below 0.90 V, on the steep side of the window's charge curve, which gives 27.2 dB, 1.2 dB
+rail 0.6 mV below 0.90 V, on the steep side of the window's charge curve, which gives 27.1 dB, 1.1 dB
 above the limit; the transistors stop at 16 there.
 
 ### Full-scale range
@@ -604,10 +606,10 @@ machine of eight cores:
 
 | Bench | CPU time |
 |---|---|
-| tone, whole IP with the slice control on the kit's transistors | 60.2, 62.4 and 59.0 min at tt, ss_cold and ff_hot with the extracted core, in the CI run named under Results; 41.6, 43.4 and 39.7 min in the CI run of commit e9052d6; 35.4, 37.3 and 33.8 min in the CI run of commit 0cb7d84; 52.2, 54.2 and 50.8 min for the same simulations in the CI run of commit 60bb0a2; 50.5, 53.2 and 49.4 min with the schematic core in the CI run of commit fb67371 |
-| wakeup, whole IP with the slice control as an event model | 13.5, 15.0 and 13.6 min with the extracted core in the CI run named under Results; 8.5, 9.1 and 8.2 min in the CI run of commit e9052d6; 7.5, 7.6 and 7.1 min in the CI run of commit 0cb7d84; 11.6, 12.0 and 11.2 min in the CI run of commit 60bb0a2; 10.7, 11.2 and 10.7 min with the schematic core |
-| model_corners, block runs and the model at one corner | 5 min 44 s of wall time and 24.3 CPU min at tt in `signoff sim` on the working tree of the commit that cut the converter deck into four pieces run side by side, the pieces 3.8 to 5.5 CPU min of ngspice's analysis each; before, 18 to 20 min of wall time at each corner in the CI run of commit e9052d6, of which the converter deck in one piece took 13 to 14 min (13.4, 14.0 and 13.0 CPU min) and the model's three cases a few seconds |
-| model, at tt | the transistor tone took 58.3 CPU min in the CI run named under Results, and the bench 43 min of wall time with a transistor tone of 41.7 CPU min in the CI run of commit e9052d6, the tone running beside the block runs |
+| tone, whole IP with the slice control on the kit's transistors | 43.4, 44.5 and 41.6 min at tt, ss_cold and ff_hot with the extracted core, in the CI run named under Results; 60.2, 62.4 and 59.0 min in the CI run of commit 4c03e2a; 41.6, 43.4 and 39.7 min in the CI run of commit e9052d6; 35.4, 37.3 and 33.8 min in the CI run of commit 0cb7d84; 52.2, 54.2 and 50.8 min for the same simulations in the CI run of commit 60bb0a2; 50.5, 53.2 and 49.4 min with the schematic core in the CI run of commit fb67371 |
+| wakeup, whole IP with the slice control as an event model | 9.4, 10.0 and 9.5 min with the extracted core in the CI run named under Results; 13.5, 15.0 and 13.6 min in the CI run of commit 4c03e2a; 8.5, 9.1 and 8.2 min in the CI run of commit e9052d6; 7.5, 7.6 and 7.1 min in the CI run of commit 0cb7d84; 11.6, 12.0 and 11.2 min in the CI run of commit 60bb0a2; 10.7, 11.2 and 10.7 min with the schematic core |
+| model_corners, block runs and the model at one corner | 19 min of wall time at each corner in the CI run named under Results, its runs at nice 10 beside the transistor tones, and 10 min 27 s for all three corners in the ladder fault after the spec check; 5 min 44 s of wall time and 24.3 CPU min at tt alone in `signoff sim` on the working tree of commit 50bc2c5, which cut the converter deck into four pieces run side by side, the pieces 3.8 to 5.5 min of ngspice's analysis each; before, 18 to 20 min of wall time at each corner in the CI run of commit e9052d6, of which the converter deck in one piece took 13 to 14 min (13.4, 14.0 and 13.0 CPU min) and the model's three cases a few seconds |
+| model, at tt | the transistor tone took 41.0 CPU min in the CI run named under Results, starting about 9 minutes after the tone bench's runs, and its block runs ended 10 minutes before it; 58.3 CPU min in the CI run of commit 4c03e2a, and the bench 43 min of wall time with a transistor tone of 41.7 CPU min in the CI run of commit e9052d6, the tone running beside the block runs |
 | offset, one seed | 17 s |
 | window, one seed of four thresholds | about 20 s |
 | loop | 5 s |
@@ -623,17 +625,20 @@ wake-up (CI runs of commits 60bb0a2 and fb67371), within the tenth that the merg
 meant to keep. The tone has 2,633 transistors, of which the slice control's kit cells are 1,442, and
 device evaluation takes about 91% of its time. A leaner gate netlist was sought and not found: the
 28 flip-flops are 896 of the slice control's transistors, and the best synthesis script saved 1.8%
-(see `doc/design_notes.md`). CI prints nproc, its wall time and its total CPU time at its end: 123 min 6 s
-and 591.8 CPU minutes on eight cores for commit 4c03e2a, with the logic bench, the flow and the
-logic fault; 69 minutes 55 seconds and 389.6 CPU minutes for commit e9052d6, with the model benches and the ladder fault,
-which reruns the model_corners bench at every corner; 38 minutes 9 seconds and 187.0 CPU minutes for
-commit 0cb7d84 and 55 minutes 25 seconds and 271.6 CPU minutes for commit 60bb0a2, before the model.
-A machine with two cores would take about three hours of wall time for today's work, past CI's
-limit of 120 minutes. The run of commit 4c03e2a is past the 95-minute target and the 120-minute
-limit, although the logic bench, the flow and the logic fault add about 6 CPU minutes: its spec
-check took 73 minutes and its faults 49, and the same simulations took about 1.5 times the CPU
-time of the run of commit e9052d6, as the model_corners converter deck did in a run outside CI that
-day (25 minutes against 13 to 14). The CI time is listed in `signoff/pending`.
+(see `doc/design_notes.md`). CI prints nproc, its wall time and its total CPU time at its end: 62 min
+34 s and 418.6 CPU minutes on eight cores for commit 50bc2c5 (spec check 51 min 26 s, faults 10 min
+27 s); 123 min 6 s and 591.8 CPU minutes for commit 4c03e2a, with the logic bench, the flow and the
+logic fault, on a day when the same simulations took about 1.4 times as long (spec check 73 min,
+faults 49 min, the ladder fault rerunning the model_corners bench, then one block run after another,
+at every corner); 69 minutes 55 seconds and 389.6 CPU minutes for commit e9052d6, with the model
+benches and the ladder fault; 38 minutes 9 seconds and 187.0 CPU minutes for commit 0cb7d84 and 55
+minutes 25 seconds and 271.6 CPU minutes for commit 60bb0a2, before the model. In the run of commit
+50bc2c5 the spec check ended with the model bench's transistor tone, which signoff starts after the
+tone, offset and wake-up runs (about 9 minutes in), so the spec check's wall time is about that
+tone's CPU time plus 9 minutes. Scaled by 1.4 for a day as slow as that of commit 4c03e2a, the same
+run would take about 90 minutes, under the 95-minute target with little to spare; this is an
+estimate from the two runs, not a run. A machine with two cores would take about three and a half
+hours, past CI's limit of 120 minutes.
 
 ### Planted faults
 

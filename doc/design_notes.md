@@ -110,7 +110,7 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | The tone took more than 66 CPU minutes at tt, against a budget of 40 | Device evaluation takes 91% of the time (70 of 77 s in a 40 ns run with `rusage all`), on 2,499 PSP transistors of which the slice control's kit cells are 1,310, and the record at reltol 1e-4 takes 46 time points a nanosecond | The whole-IP benches run the slice control's synthesised gate netlist as an event model in Icarus Verilog through ngspice's d_cosim, and the tone's record runs at reltol 2e-4, which gave 28.54 dB and 4.37 fC of supply spread at tt against 28.45 dB and 4.39 fC at 1e-4 (both with the slice control as kit cells). trtol 30 at 1e-4 was tried and not kept: it moved the per-cycle supply charges by 1.7 fC RMS and the attenuation by 0.7 dB |
 | With the slice control as an event model the tone still took 65 to 69 minutes, and its record took 74 time points a nanosecond against 35 with kit cells | Any XSPICE device in a deck makes ngspice cut trtol from 7 to 1 for the whole run (its log says "Reducing trtol to 1 for xspice 'A' devices"), and `.option trtol=7` does not undo it. Found by cutting the deck down: one adc_bridge on a DC node, with no events after time 0, doubled the time points of a 60 ns run (1,524 against 822 accepted) | `.option xtrtol=7` in the tone and wake-up benches keeps trtol at 7, with which their tolerances were chosen; the tone's record at tt now takes 36.5 time points a nanosecond, and the tone took 40.8, 41.0 and 38.2 CPU minutes at tt, ss_cold and ff_hot in CI (commit 7daf12a), and 38.9, 38.9 and 36.1 in CI of commit 7369094, within about a minute of the budget of 40 either way |
 | The tone at tt stopped on "timestep too small" at 162 ns with xtrtol 10, and at 146 ns with 14 (tried to bring the tone under 40 CPU minutes) | Not examined further: ngspice named the node refp, after a step cut to 3e-22 s | Not kept; trtol stays at 7 |
-| CI of commit 4c03e2a took 123 minutes of wall time on this machine, and the same commits ran past CI's limit of 120 minutes elsewhere, in the planted faults | The model benches made their block runs one after another, and the converter deck's 261 cycles alone took 13 to 25 minutes; and the ladder fault reran model_corners at every corner after the spec check had ended | The converter deck runs in four pieces (the codes' centres with the tone, and three groups of five staircases), each from its own operating point and two cycles at its first level, and every block run of a model bench runs beside the others at nice 10, so that they fill the cores that the transistor tones leave idle. model_corners at tt took 5 min 44 s of wall time instead of 19 min 12 s (24.3 CPU minutes against 19.2), with the same thresholds and parameters within 0.02% (`signoff sim` on the working tree) |
+| CI of commit 4c03e2a took 123 minutes of wall time on this machine, and the project's CI run of the same commits stopped at its limit of 120 minutes, in the planted faults | The model benches made their block runs one after another, and the converter deck's 261 cycles alone took 13 to 25 minutes; and the ladder fault reran model_corners at every corner after the spec check had ended | The converter deck runs in four pieces (the codes' centres with the tone, and three groups of five staircases), each from its own operating point and two cycles at its first level, and every block run of a model bench runs beside the others at nice 10, so that they fill the cores that the transistor tones leave idle. model_corners at tt took 5 min 44 s of wall time instead of 19 min 12 s (24.3 CPU minutes against 19.2), with the same thresholds and parameters within 0.02% (`signoff sim` on the working tree). CI of commit 50bc2c5 then took 62 min 34 s, its faults 10 min 27 s |
 | The converter's staircases with steps capped at 250 ps, in two pieces, stopped on "timestep too small" at 411 of 440 ns (thresholds 9 to 15 at tt, after singular-matrix warnings at a ladder resistor's inner node) | Not examined further. The cap would have saved about a third of each staircase cycle's time (2.6 s a cycle in the piece that ended, against 3.9 s at 50 ps), beside the runs of the transistor tones that set CI's wall time | Every piece keeps the 50 ps cap, with which the deck had run at every corner |
 
 ## Layout
