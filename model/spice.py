@@ -40,11 +40,9 @@ def compose(deck, header, netlist):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".include {STDCELLS}"] + body) + "\n"
 
 
-def simulate(deck, folder, header, netlist, timeout=3600, nice=0):
-    """Run one deck in its own folder, and return the log with its echoed figures.
-
-    With nice, ngspice runs at that lower priority, so that it takes only the cores that other
-    runs leave idle."""
+def simulate(deck, folder, header, netlist, timeout=3600):
+    """Run one deck in its own folder at the block runs' priority, and return the log with its
+    echoed figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     name = Path(deck).stem
@@ -52,7 +50,7 @@ def simulate(deck, folder, header, netlist, timeout=3600, nice=0):
     # One write a line, so that the lines of runs side by side do not run together
     print(f"model: {name} in {folder}\n", end="", flush=True)
     try:
-        result = subprocess.run(["nice", "-n", str(nice), "ngspice", "-b", f"{name}.sp"], cwd=folder,
+        result = subprocess.run(["nice", "-n", str(BLOCK_NICE), "ngspice", "-b", f"{name}.sp"], cwd=folder,
                                 capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise MeasurementError(f"{name}: ngspice ran past {timeout} s") from None
@@ -75,13 +73,13 @@ def echoed(log, name):
         raise MeasurementError(f"{name} = {values[0]!r} is not a number") from None
 
 
-def simulate_all(runs, header, netlist, nice=BLOCK_NICE):
+def simulate_all(runs, header, netlist):
     """Run decks side by side, each in its own folder, and return their logs by name.
 
     runs maps a name to (deck, folder). Every run is waited for; the first failure, in the order of
     runs, is raised after all have ended.
     """
     with ThreadPoolExecutor(len(runs)) as pool:
-        futures = {name: pool.submit(simulate, deck, folder, header, netlist, nice=nice)
+        futures = {name: pool.submit(simulate, deck, folder, header, netlist)
                    for name, (deck, folder) in runs.items()}
     return {name: future.result() for name, future in futures.items()}
