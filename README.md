@@ -72,7 +72,9 @@ only listed items open. Its transistor figures are the same, to the digits given
 the CI runs of commits 4c03e2a and e9052d6, whose transistor figures were the same, digit for
 digit, as those of the CI run of commit 0cb7d84, before the model was added. Its model figures are
 the same as those runs' but for the model's attenuation at ss_cold, 27.1 dB against 27.2, since
-commit 50bc2c5 runs the converter's block run in pieces (see Real-number model). Every bench that holds
+commit 50bc2c5 runs the converter's block run in pieces (see Real-number model). A second run of
+`.ci/run`, on commit aa4adf3 in a clean clone beside the specification's locked files (so that the
+lock check compared them and passed), gave every figure of signoff's table digit for digit. Every bench that holds
 sa_core (tone, wakeup, loop, startup) simulated the extracted core, with the other blocks from
 their schematics. Those figures are therefore from the extracted core, although signoff's own
 table names their netlist "schematic", because most of each bench still is, and the table's
@@ -627,7 +629,9 @@ device evaluation takes about 91% of its time. A leaner gate netlist was sought 
 28 flip-flops are 896 of the slice control's transistors, and the best synthesis script saved 1.8%
 (see `doc/design_notes.md`). CI prints nproc, its wall time and its total CPU time at its end: 62 min
 34 s and 418.6 CPU minutes on eight cores for commit 50bc2c5 (spec check 51 min 26 s, faults 10 min
-27 s); 123 min 6 s and 591.8 CPU minutes for commit 4c03e2a, with the logic bench, the flow and the
+27 s), and 63 min 48 s and 426.0 CPU minutes for commit aa4adf3 (spec check 51 min 25 s, faults
+11 min 46 s; tone 42.8, 45.8 and 41.4 CPU min, wake-up 8.8, 9.0 and 8.7, the model bench's
+transistor tone 43.4); 123 min 6 s and 591.8 CPU minutes for commit 4c03e2a, with the logic bench, the flow and the
 logic fault, on a day when the same simulations took about 1.4 times as long (spec check 73 min,
 faults 49 min, the ladder fault rerunning the model_corners bench, then one block run after another,
 at every corner); 69 minutes 55 seconds and 389.6 CPU minutes for commit e9052d6, with the model
