@@ -7,7 +7,7 @@ CELLS := ladder comparator encoder sa_core window bias clock
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 .PHONY: all netlists logic layout plots-layout test tone signoff crossed crossed-short crossed-wakeup clean \
-  model-parameters linearity spectrum logic-parameters
+  model-parameters linearity spectrum logic-parameters rest-sweep
 
 include syn/Makefile.inc
 
@@ -106,6 +106,17 @@ linearity: $(MODEL_PARAMETERS) $(MODEL)/offset/spec/values.csv
 
 spectrum: $(MODEL_PARAMETERS)
 	python3 -m model.spectrum $(MODEL_PARAMETERS) --out $(MODEL)/spectrum
+
+# Transistor tone at held counts, beside the model's, outside CI
+# Each case is corner:count or corner:count:shift, the shift moving the rest point in mV as an
+# offset of the OTA would. At tt every count that rests at ready; at ss_cold and ff_hot the count
+# that the model_corners bench finds worst (13 and 9), with the rest point moved up into the inner
+# window by a shift within its three sigma, and at ss_cold also 14, where the wake-up bench comes to
+# ready. The model's tone at the same counts reads the parameters in tests/cases.
+REST_SWEEP := tt:11 tt:12 tt:13 tt:14 tt:15 ss_cold:13:3.0 ss_cold:14 ff_hot:9:5.0
+
+rest-sweep: all
+	python3 -m model.rest_sweep --out $(BUILD)/rest-sweep $(REST_SWEEP)
 
 # Short benches at the crossed corners, outside CI
 # The whole-IP wake-up runs at the crossing where the slices are strongest and the boost and the

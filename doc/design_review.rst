@@ -387,3 +387,54 @@ on.
        takes about 1% more. The full scale at DC and near Nyquist is given in the README.
      - the model benches' DC thresholds and input lag at every corner; the model bench's
        amplitude at the pins in the transistor tone at tt
+
+Review of the drawn core and the model
+--------------------------------------
+
+The design with its core drawn and extracted and its model built was run again on a clean clone,
+with the tone run on the extracted core at each count that the loop can rest on (the count held in a
+copy of the slice control), the model run at the same counts, and the layout script and the model
+read again. The numbering follows on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The attenuation changes with the count at which the loop comes to rest, and CI showed one
+       count a corner. On the extracted core at tt, counts 11 to 15 gave 25.6 to 38.8 dB, and at
+       ss_cold a count of 14, where the wake-up bench comes to ready, gave 29.1 dB. At the bottom of
+       the inner window the bleed carries a slice or two, the loop holds the rail loosely, and the
+       rail follows the converter's charge; the window comparator's charge from vdd followed the
+       rail by 1.4 to 3.1 fC per mV, and made most of what the pin saw.
+     - high
+     - The window's latch tail is smaller (1u/0.5u), which cuts that slope about three times with
+       its thresholds unmoved. A count whose rail leaves the outer window after ready is not a
+       rest, since the slice control steps it; every other count that reaches ready, with the rest
+       point moved by up to three sigma of the OTA's and the window's mismatch, must give 26 dB.
+     - the model_attenuation_any_count row at every corner; `make rest-sweep`, the transistor tone
+       at every count that rests at tt and at the worst count of ss_cold and ff_hot (README)
+   * - 32
+     - The model rests higher than the transistors at the same count, by 2.5 mV at tt's count of
+       12, so its attenuation agrees with theirs at that count but its curve over the counts is
+       misplaced; at tt's counts of 13 to 15 it also gives 4 to 10 dB more than the transistors.
+     - medium
+     - The model's current shape over a cycle now comes from the converter's tone cycles, where
+       the comparators draw a tenth of their charge in the middle of each half cycle, against a
+       fiftieth on held codes; that moves the model's samples of the rail 1.1 mV down at tt. The
+       rest of the distance, about 1.4 mV in the rail's mean at the same count, and the
+       transistors' floor of 39 to 40 dB at counts of 12 and more, which the model lacks, are not
+       found yet.
+     - the model_rest row at tt (listed while it misses); `make rest-sweep`
+   * - 33
+     - Two builds of one commit could write extractions that differ: the capacitors were sorted
+       as whole lines, and Magic may write a capacitor's two nodes either way round, which moves
+       the whole-IP figures by a few tenths of a dB.
+     - low
+     - Each capacitor's nodes are put in order before the capacitors are sorted.
+     - `tests/test_layout.py`, two builds compared byte for byte

@@ -58,7 +58,7 @@ foreach card $cards {
     }
     C* {
       foreach node [lrange $fields 1 2] { dict set coupled $node 1 }
-      lappend couplings [join [lrange $fields 1 end]]
+      lappend couplings [join [concat [lsort [lrange $fields 1 2]] [lrange $fields 3 end]]]
     }
   }
 }
@@ -68,8 +68,9 @@ foreach node [dict keys $coupled] {
 }
 
 # Sort the capacitors by their nodes
-# Magic writes them in an order that changes from run to run, and the order moves the whole-IP
-# figures by up to half a dB through the solver's numerics.
+# Magic writes them in an order that changes from run to run, and each one's two nodes in either
+# order, and either moves the whole-IP figures by up to half a dB through the solver's numerics.
+# Each capacitor's nodes are put in order above, then the capacitors.
 set couplings [lsort $couplings]
 set floating [lsort $floating]
 

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 
@@ -129,6 +130,82 @@ def model_cases(image, folder, supply):
     return figures
 
 
+# Counts that can rest at ready
+# The rest point at each count moves with the OTA's offset and the window's thresholds with their
+# own. Their sigmas are bounded by the specification's limits (2 mV for the OTA's offset at the rail,
+# 1 mV for each window threshold), so a count can rest at ready on some chip when it rests with its
+# rest point moved by up to three times their root sum of squares.
+REST_SIGMA_MV = float(np.hypot(2.0, 1.0))
+REST_SHIFT_STEP_MV = 0.5
+REST_CYCLES = 600
+OUTSIDE = re.compile(r"^window outside after ready: (\d+) cycles$", re.M)
+
+
+def held_tone(image, folder, supply, count, shift_mv):
+    """The model's tone with its count held at count and the rest point moved by shift_mv, with the
+    cycles after ready in which the window read the rail outside its outer thresholds, where the
+    slice control would have stepped the count; None when ready never rises within REST_CYCLES."""
+    name = f"model_count_{count}"
+    try:
+        figures = model_tone(image, folder, supply, name, count=count, cycles=REST_CYCLES,
+                             rest_shift=shift_mv * 1e-3)
+    except MeasurementError as error:
+        if str(error) != "ready never rose":
+            raise
+        return None
+    found = OUTSIDE.findall((folder / f"{name}.log").read_text())
+    if len(found) != 1:
+        raise MeasurementError(f"{folder / name}.log: no count of the window's cycles outside")
+    figures["outside_cycles"] = int(found[0])
+    return figures
+
+
+def rests(figures):
+    """A held count rests at ready when ready rises and the window never reads outside after it."""
+    return figures is not None and figures["outside_cycles"] == 0
+
+
+def rest_counts(image, folder, supply):
+    """The tone at every count that can rest at ready, each with its rest point moved by the smallest
+    shift, within three sigma, with which it rests; and the worst of them."""
+    limit = 3 * REST_SIGMA_MV
+    rows = []
+    for count in range(1, 17):
+        # Try no shift, then each end; from an end at which the count rests, halve towards no shift
+        found = None
+        for shift in (0.0, limit, -limit):
+            figures = held_tone(image, folder, supply, count, shift)
+            if rests(figures):
+                found = (shift, figures)
+                break
+        if found is not None and found[0] != 0.0:
+            failed, reached = 0.0, found[0]
+            while abs(reached - failed) > REST_SHIFT_STEP_MV:
+                middle = (failed + reached) / 2
+                figures = held_tone(image, folder, supply, count, middle)
+                if not rests(figures):
+                    failed = middle
+                else:
+                    reached, found = middle, (middle, figures)
+        if found is None:
+            print(f"model: count {count} does not rest at ready within {limit:.1f} mV of rest shift", flush=True)
+            continue
+        shift, figures = found
+        rows.append((count, shift, figures))
+        print(f"model: count {count} rests at ready with its rest point moved by {shift:+.2f} mV: "
+              f"attenuation {figures['attenuation_db']:.1f} dB, rest {figures['rail_rest_mv']:+.1f} mV", flush=True)
+    if not rows:
+        raise MeasurementError("no count rests at ready")
+    worst = min(rows, key=lambda row: row[2]["attenuation_db"])
+    return {
+        "attenuation_any_count_db": worst[2]["attenuation_db"],
+        "attenuation_worst_count": worst[0],
+        "attenuation_worst_shift_mv": worst[1],
+        "rest_count_lowest": rows[0][0],
+        "rest_count_highest": rows[-1][0],
+    }
+
+
 def transistor_tone(folder, env):
     """Start the tone bench's deck on the kit's transistors, with the comparators' input pins saved."""
     place = folder / "transistor_tone"
@@ -197,6 +274,8 @@ def main():
         figures["input_gain_at_tone"] = 1 / np.sqrt(1 + (omega * values["input_lag"]) ** 2)
         figures["input_lag_ps"] = values["input_lag"] * 1e12
         figures["aperture_ps"] = values["aperture"] * 1e12
+        if options.bench == "corners":
+            figures.update(rest_counts(image, folder, supply))
         for name, value in figures.items():
             report(name, value)
         if options.bench == "model":
@@ -213,6 +292,7 @@ def main():
                          "rail_deviation_mv", "rail_rest_mv"):
                 report(f"held_{name}", held[name])
             report("attenuation_error_db", abs(held["attenuation_db"] - transistor["attenuation_db"]))
+            report("rest_error_mv", abs(held["rail_rest_mv"] - transistor["rail_rest_mv"]))
     except MeasurementError as error:
         print(f"Error: model bench: {error}", flush=True)
         if process is not None and process.poll() is None:

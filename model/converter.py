@@ -177,9 +177,14 @@ def parameters(runs, vrefp, vrefn):
         raise MeasurementError("the tone's decisions flip too little to fit their charge")
     values["toggle_charge"] = float(np.sum(flips * extra) / np.sum(flips * flips))
     values["converter_rail"] = 0.9
+    # Shape of the current over a cycle, from the tone's cycles
+    # A moving input draws the comparators' current later into each half of the cycle than a held
+    # one does (about a tenth of the charge falls 1.5 to 2.5 ns after the rising edge in the tone,
+    # against a fiftieth on held codes), and the shape sets where in its ripple the window samples
+    # the rail.
     bins = np.linspace(0, PERIOD, SHAPE_BINS + 1)
     shape = np.zeros(SHAPE_BINS)
-    for index in steady:
+    for index in tone:
         shape += cycle_charge(time, rail_current, edges[index] + bins)
     values["current_shape"] = shape / shape.sum()
     values["clock_charge"] = float(np.mean(supply[steady]))

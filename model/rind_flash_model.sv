@@ -190,6 +190,12 @@ module rind_flash_model #(
   // the rail; a negative value feeds the rail.
   real rail_load = 0.0;
 
+  // Offset of the bleed loop's rest point, V
+  // Nothing in the model drives it either. A testbench sets it to move the rest point at every
+  // count as an offset of the OTA or of its divider does, since the bleed then follows the rail
+  // less this offset.
+  real rest_shift = 0.0;
+
   initial supply_charge = 0.0;
 
   // Draw the comparators' mismatch
@@ -240,7 +246,7 @@ module rind_flash_model #(
       bleed_log = $ln(bleed_floor);
     end else begin
       sink = on_rail(HELD, rail) + window_rail_conductance * rail;
-      target = on_rail(BLEED, rail);
+      target = on_rail(BLEED, rail - rest_shift);
       bleed_log = bleed_log + ($ln(target > bleed_floor ? target : bleed_floor) - bleed_log) * dt / bleed_lag;
       bleed = $exp(bleed_log);
     end

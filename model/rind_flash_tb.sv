@@ -26,8 +26,9 @@ module rind_flash_tb #(
   // +phase (degrees); +mode=dc with +level; +mode=ramp from +level rising +slope volts a second.
   // +after=N ends N cycles after ready, +cycles=N after N cycles in all, +held=N loads a count
   // of N into the slice control before the wake-up, and +count=N holds the count at N throughout.
+  // +rest_shift=V moves the bleed loop's rest point by V, as an offset of the OTA would.
   string mode = "tone", out = "model.dat";
-  real   amplitude = 0.0, phase = 0.0, level = 0.0, slope = 0.0, frequency;
+  real   amplitude = 0.0, phase = 0.0, level = 0.0, slope = 0.0, rest_shift = 0.0, frequency;
   int    bin = 63, points = 128, after = 0, cycles = 0, held = 0, count = 0;
   integer fd;
 
@@ -52,6 +53,8 @@ module rind_flash_tb #(
     void'($value$plusargs("held=%d", held));
     void'($value$plusargs("count=%d", count));
     void'($value$plusargs("out=%s", out));
+    void'($value$plusargs("rest_shift=%f", rest_shift));
+    dut.rest_shift = rest_shift;
     if (mode != "tone" && mode != "dc" && mode != "ramp")
       $fatal(1, "unknown mode %s", mode);
     if (after <= 0 && cycles <= 0)
@@ -114,6 +117,13 @@ module rind_flash_tb #(
   // has just registered, the rail that at the falling edge, where the window samples it, and the
   // deviation the largest distance of the rail from 0.90 V since the last record.
   int edge_count = 0, ready_edge = -1;
+
+  // Cycles after ready in which the window reads the rail outside its outer thresholds
+  // With the count held, these are the cycles in which the slice control would have stepped it.
+  int outside = 0;
+  always @(posedge clk)
+    if (ready && (dut.lo || dut.hi))
+      outside = outside + 1;
   real vin_edge;
   logic en_edge;
 
@@ -133,6 +143,7 @@ module rind_flash_tb #(
     if ((after > 0 && ready_edge >= 0 && edge_count - 1 >= ready_edge + after)
         || (cycles > 0 && edge_count >= cycles)) begin
       $fclose(fd);
+      $display("window outside after ready: %0d cycles", outside);
       $finish;
     end
   end

@@ -158,8 +158,8 @@ C {lab_pin.sym} 860 850 0 0 {name=l89 lab=orlo}
 C {lab_pin.sym} 820 880 0 1 {name=l90 lab=drlo}
 C {lab_pin.sym} 860 910 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 860 880 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 880 0 0 {name=MUlo l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {latch tail, on while clk is low} 1240 925 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 880 0 0 {name=MUlo l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch tail, on while clk is low; 1u/0.5u limits the current through MQ and MD before they let go, whose charge follows the rail} 1240 925 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1280 850 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 1240 880 0 1 {name=l94 lab=clk}
 C {lab_pin.sym} 1280 910 0 0 {name=l95 lab=tllo}
@@ -278,8 +278,8 @@ C {lab_pin.sym} 2540 1290 0 0 {name=l169 lab=orhi}
 C {lab_pin.sym} 2500 1320 0 1 {name=l170 lab=drhi}
 C {lab_pin.sym} 2540 1350 0 0 {name=l171 lab=vss}
 C {lab_pin.sym} 2540 1320 0 0 {name=l172 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 1320 0 0 {name=MUhi l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {latch tail, on while clk is low} 2920 1365 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 1320 0 0 {name=MUhi l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch tail, on while clk is low; 1u/0.5u limits the current through MQ and MD before they let go, whose charge follows the rail} 2920 1365 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2960 1290 0 0 {name=l173 lab=vdd}
 C {lab_pin.sym} 2920 1320 0 1 {name=l174 lab=clk}
 C {lab_pin.sym} 2960 1350 0 0 {name=l175 lab=tlhi}

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.waveform import MeasurementError
-from model.bench import tone_amplitude
+from model.bench import OUTSIDE, rests, tone_amplitude
 from model.converter import low_pass
 from model.figures import COLUMNS, read, tone, wakeup
 from model.parameters import admittance_fit, write
@@ -196,3 +196,11 @@ def test_converter_parameters_need_every_piece():
     from model.converter import parameters
     with pytest.raises(MeasurementError):
         parameters({"charge": {}}, 0.75, 0.45)
+
+
+def test_a_held_count_rests_only_when_the_window_stays_inside():
+    log = "VCD info\nwindow outside after ready: 12 cycles\n"
+    assert OUTSIDE.findall(log) == ["12"]
+    assert not rests(None)
+    assert not rests({"outside_cycles": 12})
+    assert rests({"outside_cycles": 0})

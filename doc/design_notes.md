@@ -42,6 +42,8 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | Window runs at ss_cold failed on decisions within microvolts of a threshold | The latch resolves slowly at such overdrive, and the output was at 0.83 V of 1.14 V at the capturing edge | Such a decision is given the rest of its cycle and must settle by then |
 | Gate compensation caps 1% short in ratio after the tap switch | They were sized from the gate capacitance in the notes | Re-sized against a rail-step simulation of each gate |
 | After the larger slices, the tone at ss_cold confirmed ready with the rail at 0.883 V and the count at 12, and the count stepped during the record (attenuation -4.3 dB) | After the wake-up's ramp from 0 to 0.96 V, the caps on the preamp gates left the gates reading the rail high by 18 mV at ss_cold (11.5 mV at tt, 4.3 mV at ff_hot), decaying over about 140 ns through the 90 kohm divider. The preamp's gate capacitance is not linear over such a ramp, so no fixed cap ratio matches the divider through it | A divider four times wider (8 um rppd, 23 kohm, 39 uA from the rail) without compensation caps, and RA2 2.3 um longer to centre the thresholds again; on the same ramp the gates are within 0.02 mV of their taps 55 ns after it ends, at every corner |
+| The supply pin's charge followed the rail through the window comparator: at the counts at the bottom of the inner window (tt 11, ss_cold 14) the tone on the extracted core gave 25.6 and 29.1 dB, and a copy whose window drew from an ideal supply 38.9 dB at ss_cold | Each decision's charge from vdd changed with the rail by 1.4 to 3.1 fC per mV between the outer thresholds (1.65, 1.81 and 1.42 fC/mV RMS over 0.893 to 0.917 V at tt, ss_cold and ff_hot). Splitting the window's supply by stage put it in the latch: its tail MU (3u/0.13u) drives current through the cross-coupled PMOS into the pull-downs MD until the first stage's outputs fall far enough to let them go, and that time grows as the input nears a threshold. The preamp adds +0.15 fC/mV and the first stage's precharge about -0.1 | MU at 1u/0.5u, which limits that current: 0.56, 0.65 and 0.42 fC/mV RMS, thresholds within 0.1 mV of before at nominal at every corner, their sigma within 0.03 mV over 10 seeds at tt and ff_hot, and about 150 fC a decision less at tt. The price is the latch's resolution: at nominal 11 to 16 of the window bench's decisions, all within about 0.05 mV of a threshold, settle after their capturing edge, against none before (scratch runs of the window's model deck and the window bench on the working tree of commit b8b5875) |
+| Tried for the same charge and not kept: a first-stage tail 4 to 8 times stronger (MT 2u/0.5u, 4u/0.13u) and smaller pull-downs (MD 1u/0.5u, 0.5u/0.5u) | They cut the slope to 0.4 to 0.7 fC/mV at tt, but moved every threshold at nominal, by -2.1 to -3.6 mV and -1.1 to -2.5 mV: the faster first stage kicks the preamp's outputs harder, and the divider's tap and refp on the two sides of the preamp take the kick unequally. The offset rows (3 mV in every seed) keep about 0.7 mV at ff_hot | MU alone. MU at 0.5u/1u moved thresholds by up to 2.9 mV and stopped the window bench at ff_hot on a decision that did not settle; MU at 1u/0.7u and 0.7u/0.5u gave 0.25 to 0.45 fC/mV with 20 to 25 late decisions, and were left for the latch's resolution |
 
 ## Whole converter
 
@@ -124,6 +126,7 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | With the extracted core the OTA's offset row missed at ff_hot (sigma 2.01 mV of 2) and the upper inner-window row at ss_cold (7.59 slices of 7, seed 6), both met on the schematic (1.66 mV and 6.73 slices) in the CI run of commit 60bb0a2 | The extraction lists the devices in another order, so every fixed seed draws other mismatch values, and with these draws the offset's sigma is 18 to 21% higher at every corner. A run of one sg13_lv_nmos as w=32u ng=8 and as w=4u m=8 over 40 seeds gave the same current spread, so the merging does not change the model. Both rows sit within about 10% of their limits on any draw | Not fixed: both rows are listed in `signoff/pending`. The OTA's input pair needs more area, in the schematic and the layout. A scratch run of the schematic's loop bench with the input pair doubled (w=64u, ng=16) gave an offset sigma of 1.35 mV at ff_hot and 1.19 mV at ss_cold, the upper inner threshold at 6.65 slices at most over 30 seeds at ss_cold, and the span down to 2.38 slices at ff_hot (2 or more), so the change also needs the whole-IP benches |
 | Two CI runs of the same circuit (commits 60bb0a2 and 8eecafa) gave attenuations of 38.28 and 37.72 dB at ff_hot, 33.36 and 33.34 dB at tt and 38.37 and 38.36 dB at ss_cold | Magic wrote the extraction's 792 capacitors in another order on each build, which changes the solver's node order and so the last digits of every time point; the devices kept their order, so the mismatch figures were the same in both runs | `layout/extract.tcl` sorts the capacitors by their nodes, so every build writes the same netlist |
 | The planted via fault of the rail riser passed LVS in a copy of the project | Magic, started in `build/layout`, loaded the cells that the last run had saved there and drew over them, so the vias that the patch removed were still in the cell | `make layout` deletes the saved cells before it draws |
+| Two builds of one commit wrote extractions that differed in 774 lines, each capacitor's two nodes in either order, and the CI run of that commit gave 33.38 / 38.21 / 38.32 dB against the README's 33.3 / 38.4 / 38.5 | The capacitors were sorted as whole lines, and Magic may write a capacitor's nodes either way round. Eight builds on this machine (six with the old script) wrote the nodes in the same order, so the case did not come back here | `layout/extract.tcl` puts each capacitor's nodes in order before it sorts them, and `tests/test_layout.py` draws and extracts the core twice and compares the netlists byte for byte |
 
 ## Real-number model
 
@@ -155,6 +158,35 @@ charge's variation follows the rail with about 1.6 fC per mV, of which the slice
 (their output conductance, 6.7 uS a slice) and the window the rest. With the count at 14 the rail
 rests near 0.911 V, close to the bottom of the window's charge curve, and the model gives 45 to 46
 dB there against 33 dB at 12.
+
+The model rested 2.0 to 3.0 mV above the transistors at the same count (tt's counts 12 to 15,
+held in a copy of the slice control). Over one cycle at tt's count of 12 the two rails differed in
+two ways. The model's rail peaked 2.7 mV above its mean at the window's sampling edge, the
+transistors' 1.5 mV: the model spread the converter's charge by its shape on held codes, where the
+comparators draw a fiftieth of the charge 1.5 to 2.5 ns after the rising edge, while in the tone
+they draw a tenth there. Attempt 1 takes the shape from the converter deck's tone cycles; the
+model's rail over the cycle then follows the transistors' (the model bench's transistor tone in the
+CI run of commit aa4adf3) about its mean within 0.2 mV in every 0.5 ns bin, and its rest at the same
+counts is 0.8 to 1.8 mV above theirs (`make rest-sweep` on the working
+tree that became the commit after b8b5875). The other part, about 1.4 mV between the two rails'
+means at the same count, is not found yet; the converter's mean charge in the model's tone is 34 fC
+below the transistors' (about 0.4 mV through the loop's droop), and the rest is open.
+
+The attenuation changes with the count at which the loop rests. The model bench at each corner
+therefore runs its tone with the count held at each count from 1 to 16. A held count rests when
+ready rises and the window never reads the rail outside its outer thresholds afterwards (where the
+slice control would have stepped it); a count that does not rest as it is gets the rest point moved,
+as an offset of the OTA would, by the least shift within three sigma of the OTA's and the window's
+mismatch (sigmas at their limits of 2 and 1 mV, 6.7 mV in all) with which it rests. The first
+criterion, ready alone, counted ss_cold's count of 13, where the bleed runs out after ready and the
+rail sags past the outer threshold, and the model gave 6.8 dB there; in the product the count
+steps up by two when the window reads the rail low.
+
+With the window's smaller latch tail the model's attenuation at the transistors' counts at tt is
+0.4 dB from theirs at 12, but 4.1, 7.7 and 9.5 dB above at 13, 14 and 15: the transistors give
+39 to 40 dB at every count from 12 on, the model 39 to 49 dB. Whatever sets that floor on the
+transistors, about 1.2 fC RMS at the pin, does not depend on the count, and the model lacks it. Not
+found yet.
 
 Icarus Verilog 13 compares strings wrongly in a case statement over a string variable read by
 $fscanf (the run stops with "%cmp/u operand width mismatch"), so the parameter reader holds the
