@@ -35,8 +35,9 @@ chi hi 0 2f
 set num_threads=1
 option noinit
 
-* Loosen the step control: a quarter less CPU, and the same thresholds on a 0.01 mV grid at tt
-option trtol=30
+* The step control stays at ngspice's default (trtol 7). Loosened to 30 it took a quarter less CPU,
+* but with the window's smaller latch tail one mismatch seed at ff_hot stopped on "timestep too
+* small" at node refp, as the tone does with a loosened trtol (design notes).
 let vsupply = @vdd[dc]
 set vsupply = "$&vsupply"
 

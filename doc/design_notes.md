@@ -43,6 +43,7 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | Gate compensation caps 1% short in ratio after the tap switch | They were sized from the gate capacitance in the notes | Re-sized against a rail-step simulation of each gate |
 | After the larger slices, the tone at ss_cold confirmed ready with the rail at 0.883 V and the count at 12, and the count stepped during the record (attenuation -4.3 dB) | After the wake-up's ramp from 0 to 0.96 V, the caps on the preamp gates left the gates reading the rail high by 18 mV at ss_cold (11.5 mV at tt, 4.3 mV at ff_hot), decaying over about 140 ns through the 90 kohm divider. The preamp's gate capacitance is not linear over such a ramp, so no fixed cap ratio matches the divider through it | A divider four times wider (8 um rppd, 23 kohm, 39 uA from the rail) without compensation caps, and RA2 2.3 um longer to centre the thresholds again; on the same ramp the gates are within 0.02 mV of their taps 55 ns after it ends, at every corner |
 | The supply pin's charge followed the rail through the window comparator: at the counts at the bottom of the inner window (tt 11, ss_cold 14) the tone on the extracted core gave 25.6 and 29.1 dB, and a copy whose window drew from an ideal supply 38.9 dB at ss_cold | Each decision's charge from vdd changed with the rail by 1.4 to 3.1 fC per mV between the outer thresholds (1.65, 1.81 and 1.42 fC/mV RMS over 0.893 to 0.917 V at tt, ss_cold and ff_hot). Splitting the window's supply by stage put it in the latch: its tail MU (3u/0.13u) drives current through the cross-coupled PMOS into the pull-downs MD until the first stage's outputs fall far enough to let them go, and that time grows as the input nears a threshold. The preamp adds +0.15 fC/mV and the first stage's precharge about -0.1 | MU at 1u/0.5u, which limits that current: 0.56, 0.65 and 0.42 fC/mV RMS, thresholds within 0.1 mV of before at nominal at every corner, their sigma within 0.03 mV over 10 seeds at tt and ff_hot, and about 150 fC a decision less at tt. The price is the latch's resolution: at nominal 11 to 16 of the window bench's decisions, all within about 0.05 mV of a threshold, settle after their capturing edge, against none before (scratch runs of the window's model deck and the window bench on the working tree of commit b8b5875) |
+| With the smaller latch tail the window bench stopped at ff_hot in mismatch seed 30 (1 of 90 runs in the CI run of commit 259e5fc), on "timestep too small" at node refp at the first falling clock edge, and the thresholds of that seed had no value | The bench loosened ngspice's step control (trtol 30) for a quarter less CPU; the same transient passed with trtol 7, with method trap, with a 20 ps step cap, with 1 ohm in place of refp's 50, or with the rail 0.5 mV higher, and the old latch tail passed with trtol 30, so the failure is numerical and follows the loosened control, as the tone's did at refp with a loosened trtol | The window bench keeps ngspice's default trtol. All 90 runs of that CI run's netlists then passed, with thresholds within 0.06 mV (0.013 mV on average) of the 89 that had passed with trtol 30 |
 | Tried for the same charge and not kept: a first-stage tail 4 to 8 times stronger (MT 2u/0.5u, 4u/0.13u) and smaller pull-downs (MD 1u/0.5u, 0.5u/0.5u) | They cut the slope to 0.4 to 0.7 fC/mV at tt, but moved every threshold at nominal, by -2.1 to -3.6 mV and -1.1 to -2.5 mV: the faster first stage kicks the preamp's outputs harder, and the divider's tap and refp on the two sides of the preamp take the kick unequally. The offset rows (3 mV in every seed) keep about 0.7 mV at ff_hot | MU alone. MU at 0.5u/1u moved thresholds by up to 2.9 mV and stopped the window bench at ff_hot on a decision that did not settle; MU at 1u/0.7u and 0.7u/0.5u gave 0.25 to 0.45 fC/mV with 20 to 25 late decisions, and were left for the latch's resolution |
 
 ## Whole converter
@@ -150,8 +151,9 @@ bench fits the current that the hold leaves (the floor of the log) to that run.
 The first model left out the window divider's load on the rail (39 uA at tt), which put its
 rest point 3 mV above the transistors' at the same count.
 
-At tt the signature left at the supply pin comes mostly from the window comparator, not from the
-slices. Its latch draws more charge from vdd the nearer the rail lies to a threshold, 718 fC a
+At tt the signature left at the supply pin came mostly from the window comparator, not from the
+slices (before its latch tail was made smaller; see Ladder, comparator and window). Its latch drew
+more charge from vdd the nearer the rail lay to a threshold, 718 fC a
 decision at 0.899 V against 714 fC at 0.905 V with the outer taps, and the rail follows the
 converter's charge through the bleed loop's droop. In the transistor tone at tt the supply
 charge's variation follows the rail with about 1.6 fC per mV, of which the slices give 0.4 fC
