@@ -113,7 +113,7 @@ spectrum: $(MODEL_PARAMETERS)
 # that the model_corners bench finds worst (13 and 9), with the rest point moved up into the inner
 # window by a shift within its three sigma, and at ss_cold also 14, where the wake-up bench comes to
 # ready. The model's tone at the same counts reads the parameters in tests/cases.
-REST_SWEEP := tt:11 tt:12 tt:13 tt:14 tt:15 ss_cold:13:3.0 ss_cold:14 ff_hot:9:5.0
+REST_SWEEP := tt:11 tt:12 tt:13 tt:14 tt:15 ss_cold:13:3.0 ss_cold:14 ff_hot:9:4.5
 
 rest-sweep: all
 	python3 -m model.rest_sweep --out $(BUILD)/rest-sweep $(REST_SWEEP)

@@ -38,60 +38,61 @@ to a data converter.
 |---|---|---|---|---|---|
 | function: largest code error | 1 LSB | 1 LSB (aperture 0.82 ns) | 1 LSB (aperture 0.90 ns) | 1 LSB (aperture 0.74 ns) | extracted core |
 | sndr | 21 dB or more | 24.7 dB | 24.5 dB | 24.6 dB | extracted core |
-| attenuation | 26 dB or more (stretch 32 dB) | 33.3 dB | 38.4 dB | 38.5 dB | extracted core |
-| rail: largest distance from 0.90 V in the record | 30 mV | 5.9 mV (dip 4.8 mV, rest -0.7 mV) | 11.5 mV (dip 3.3 mV, rest +5.0 mV) | 15.5 mV (dip 6.9 mV, rest +9.7 mV) | extracted core |
+| attenuation | 26 dB or more (stretch 32 dB) | 38.1 dB | 38.7 dB | 40.8 dB | extracted core |
+| rail: largest distance from 0.90 V in the record | 30 mV | 5.9 mV (dip 4.8 mV, rest -0.6 mV) | 11.5 mV (dip 3.4 mV, rest +5.0 mV) | 15.5 mV (dip 6.9 mV, rest +9.7 mV) | extracted core |
 | count steps in the record | 0 | 0 (count 12) | 0 (count 16) | 0 (count 12) | extracted core |
-| power | 3.0 mW | 1.86 mW, of which the slice control 0.109 mW | | | extracted core |
-| slice control's own draw, from the first clock edge to ready, and in the record | | 0.132 mW, 0.109 mW | 0.116 mW, 0.095 mW | 0.179 mW, 0.144 mW | extracted core |
-| slice control's per-cycle charge in the record, RMS about its mean | | 0.39 fC | 0.35 fC | 0.79 fC | extracted core |
-| correlation (stretch) | 0.1 | 0.023 (shuffled 95th percentile 0.176) | 0.079 (shuffled 95th percentile 0.168) | 0.162, missed (shuffled 95th percentile 0.170) | extracted core |
+| power | 3.0 mW | 1.83 mW, of which the slice control 0.109 mW | 1.47 mW | 2.93 mW | extracted core |
+| slice control's own draw, from the first clock edge to ready, and in the record | | 0.132 mW, 0.109 mW | 0.116 mW, 0.095 mW | 0.178 mW, 0.145 mW | extracted core |
+| slice control's per-cycle charge in the record, RMS about its mean | | 0.57 fC | 0.56 fC | 0.64 fC | extracted core |
+| correlation (stretch) | 0.1 | 0.025 (shuffled 95th percentile 0.174) | 0.087 (shuffled 95th percentile 0.168) | 0.142, missed (shuffled 95th percentile 0.173) | extracted core |
 | wakeup, larger of two wake-ups | 80 cycles | 52 cycles | 60 cycles | 50 cycles | extracted core |
 | settled code of both wake-ups against the ideal code | 0 LSB | 0 | 0 | 0 | extracted core |
 | count stepped by the load, and reloaded at SETTLE | 1 or more, 0 error | 12 to 14, 14 | 14 to 16, 16 | 11 to 13, 13 | extracted core |
-| rail through the load after ready | 30 mV | 24.0 mV | 24.7 mV | 24.9 mV | extracted core |
+| rail through the load after ready | 30 mV | 24.0 mV | 24.8 mV | 25.0 mV | extracted core |
 | offset_sigma, 30 seeds | 8 mV | 5.27 mV | 5.03 mV | 6.75 mV | schematic |
 | phase_margin, lowest of 0.1, 3 and 8 slices of bleed | 45 degrees (50 on the schematic) | 83.9 | 88.4 | 78.9 | extracted core |
 | OTA offset at the rail (rest point at 4 slices), sigma of 30 seeds | 2 mV | 1.80 mV | 1.72 mV | 2.01 mV, missed | extracted core |
 | bleed at the lower and upper inner thresholds, and span, worst of 10 seeds | 1 or more, 7 or less, 2 or more slices | 1.71, 6.43, 3.26 | 1.41, 7.59 (missed), 4.02 | 1.99, 5.73, 2.56 | extracted core |
 | capacitance from the rail to vdd-side nodes | 1 pF (plan) | 808 fF | 1,024 fF | 698 fF | extracted core |
 | bias_startup | 100 ns | 44.7 ns | 81.3 ns | 24.2 ns | extracted core |
-| window thresholds, sigma of 30 seeds: outer lo, outer hi, inner lo, inner hi | 1 mV | 0.59, 0.78, 0.59, 0.79 mV | 0.56, 0.72, 0.55, 0.72 mV | 0.66, 0.90, 0.67, 0.93 mV | schematic |
-| window thresholds, worst distance from nominal over 30 seeds | 3 mV | 1.66 mV | 1.73 mV | 2.40 mV | schematic |
-| model_agreement: the model's attenuation at the transistor tone's count, against the transistors' | 3 dB | 0.53 dB (32.8 against 33.3 dB at a count of 12) | | | model and extracted core |
-| model: attenuation over the tone, and the count at ready | 26 dB or more | 45.9 dB (14) | 27.1 dB (14) | 48.1 dB (11) | model |
+| window thresholds, sigma of 30 seeds: outer lo, outer hi, inner lo, inner hi | 1 mV | 0.60, 0.80, 0.60, 0.81 mV | 0.56, 0.74, 0.56, 0.75 mV | 0.67, 0.90, 0.67, 0.92 mV | schematic |
+| window thresholds, worst distance from nominal over 30 seeds | 3 mV | 1.62 mV | 1.81 mV | 2.32 mV | schematic |
+| model_agreement: the model's attenuation at the transistor tone's count, against the transistors' | 3 dB | 1.39 dB (39.4 against 38.1 dB at a count of 12) | | | model and extracted core |
+| model_rest: the model's rest at the transistor tone's count, against the transistors' | 1 mV | 1.54 mV, missed (+0.9 against -0.6 mV at a count of 12) | | | model and extracted core |
+| model: attenuation over the tone, and the count at ready | 26 dB or more | 47.9 dB (14) | 33.7 dB (14) | 50.9 dB (11) | model |
+| model_attenuation_any_count: the model's lowest attenuation over the counts that rest, the count and the rest point's shift | 26 dB or more | 31.2 dB (11) | 28.8 dB (13, +2.1 mV) | 31.9 dB (9, +2.9 mV) | model |
 | model: SNDR over the tone | 21 dB or more | 24.7 dB | 24.5 dB | 24.6 dB | model |
-| model: wake-up, larger of one from reset and one with a held count of 16 | 80 cycles | 60 (46, 60) | 58 (58, 51) | 77 (49, 77) | model |
-| logic_bench: failed checks of the logic bench, RTL and gate netlist | 0 | 0 of 6,959 (and the listed miss, 3 checks) | | | RTL and gate netlist around the model |
+| model: wake-up, larger of one from reset and one with a held count of 16 | 80 cycles | 60 (46, 60) | 58 (58, 51) | 78 (49, 78) | model |
+| logic_bench: failed checks of the logic bench, RTL and gate netlist | 0 | 0 of 6,967 (and the listed miss, 3 checks) | | | RTL and gate netlist around the model |
 | logic_reset: outputs unknown after rst_n, RTL and gate netlist | 0 | 0 | | | RTL and gate netlist |
 | flow_routing: detailed-routing violations | 0 | 0 | | | stock OpenROAD flow |
 | flow_slack_slow and flow_slack_fast: worst setup or hold slack, 5% derate | 0 ns or more | 0.298 ns (slow), 0.126 ns (fast) | | | stock OpenROAD flow |
 
-Every figure above comes from the run of `.ci/run` in a clean clone of commit 50bc2c5 with an
-empty HOME (eight cores, wall time 62 min 34 s, 418.6 CPU minutes), which ended SIGNOFF OPEN with
-only listed items open. Its transistor figures are the same, to the digits given here, as those of
-the CI runs of commits 4c03e2a and e9052d6, whose transistor figures were the same, digit for
-digit, as those of the CI run of commit 0cb7d84, before the model was added. Its model figures are
-the same as those runs' but for the model's attenuation at ss_cold, 27.1 dB against 27.2, since
-commit 50bc2c5 runs the converter's block run in pieces (see Real-number model). A second run of
-`.ci/run`, on commit aa4adf3 in a clean clone beside the specification's locked files (so that the
-lock check compared them and passed), gave every figure of signoff's table digit for digit. Every bench that holds
+Every figure above comes from the run of `.ci/run` in a clean clone of commit 523728a beside the
+specification's locked files, with an empty HOME (eight cores, wall time 60 min 34 s, 413.2 CPU
+minutes), which ended SIGNOFF OPEN with only listed items open. Commit 259e5fc made the window's
+latch tail smaller (see `doc/design_notes.md`), which moved every figure of the whole-IP benches,
+and the model's. The earlier run of commit
+259e5fc, the same circuit, stopped on one of its 90 window runs (see `doc/design_notes.md`), and its
+tone figures are the same as these to the digits given. Before the change, the CI runs of commits
+50bc2c5 and aa4adf3 gave 33.3, 38.4 and 38.5 dB of attenuation at tt, ss_cold and ff_hot. Every bench that holds
 sa_core (tone, wakeup, loop, startup) simulated the extracted core, with the other blocks from
 their schematics. Those figures are therefore from the extracted core, although signoff's own
 table names their netlist "schematic", because most of each bench still is, and the table's
 last column says "extracted core". The phase margin is
 also judged in `signoff/sa_core.toml` alone on the extracted core, where signoff names it
-"layout". The offset and window benches hold no sa_core and are schematic figures. Two rows are missed and
-listed in `signoff/pending`: the OTA's offset at ff_hot and the bleed at the upper inner threshold
-at ss_cold (see below). The tone
+"layout". The offset and window benches hold no sa_core and are schematic figures. Three rows are missed and
+listed in `signoff/pending`: the OTA's offset at ff_hot, the bleed at the upper inner threshold
+at ss_cold (see below), and the model's rest point (see Real-number model). The tone
 runs the slice control on the kit's transistors, so its attenuation and power count the logic's
 own charge, and the wake-up bench runs it as an event model (see Blocks).
 
-On the schematic (the CI run of commit fb67371) the same rows gave an attenuation of 32.9, 38.0
-and 38.2 dB, a phase margin of 83.4, 88.2 and 78.1 degrees, an OTA offset of 1.51, 1.47 and 1.66 mV
-and 730, 939 and 620 fF from the rail to vdd-side nodes. The attenuation at tt depends on where
-inside the inner window the count lands: the tone reaches ready at a count of 12, with the rail
-resting 0.7 mV below 0.90 V and about 2 slices of bleed current in hand, and a scratch run that
-landed on 14 gave 38.0 dB on the schematic. In the first cycles of the record the supply charge
+On the schematic (the CI run of commit fb67371, with the window's first latch tail) the same rows
+gave an attenuation of 32.9, 38.0 and 38.2 dB, a phase margin of 83.4, 88.2 and 78.1 degrees, an
+OTA offset of 1.51, 1.47 and 1.66 mV and 730, 939 and 620 fF from the rail to vdd-side nodes. The
+attenuation depends on the count at which the loop rests: the tone at tt reaches ready at a count
+of 12, with the rail resting 0.6 mV below 0.90 V, and the attenuation at every count that can rest
+is given under Real-number model. In the first cycles of the record the supply charge
 differs from the record's median by at most 8 fC at any corner (schematic), and the slice
 control's own per-cycle charge varies by 0.4 to 0.7 fC RMS.
 
@@ -115,8 +116,8 @@ built, are listed in `signoff/pending`, which CI prints.
 ## Wake-up budget
 
 The wake-up bench at each corner, first wake-up after reset and second wake-up with the count that
-its load stepped, in cycles (schematic, the CI run named under Results, phases read from its
-waveforms):
+its load stepped, in cycles (the CI run of commit 50bc2c5, phases read from its waveforms; the run
+named under Results gave the same wake-up figures, counts and steps):
 
 | Phase | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -184,7 +185,7 @@ that they take the cores that the transistor tones leave idle:
 | OTA and divider | I_held(V) drawn from the rail | the same deck, bleed held |
 | bleed | d ln I_b / dt = (ln max(I_static(V), I_floor) - ln I_b) / tau_b; I_b = 0 while held | the same deck: DC sweep with the loop released (I_static); the rail's admittance from 10 kHz to 120 MHz fitted with C_rail and one pole (tau_b); the drain of a 1.13 V rail after CHARGE fitted for I_floor |
 | rail | C_rail dV/dt = I_slices + I_boost - I_held - I_b - G_div V - I_conv | G_div, the window divider's load, from the window deck |
-| converter | Q[n] = (Q_code[c_n] + q_flip abs(c_n - c_n-1)) V / 0.9, spread over the cycle by a measured shape of 20 bins | converter and clock block on a held 0.90 V rail, with the tone bench's code loads: two cycles at each code's centre, a coherent near-Nyquist tone (`benches/model_converter.sp`) |
+| converter | Q[n] = (Q_code[c_n] + q_flip abs(c_n - c_n-1)) V / 0.9, spread over the cycle by a measured shape of 20 bins | converter and clock block on a held 0.90 V rail, with the tone bench's code loads: two cycles at each code's centre, a coherent near-Nyquist tone, whose cycles give the shape (`benches/model_converter.sp`) |
 | comparators | decision at t_edge + t_ap of the input through a low-pass tau_in, against (k - 8)(refp - refn) / 8 + dV_k + offset_k | the same deck in three more pieces, each of five staircases: a staircase across each threshold (dV_k), after two cycles at the piece's first level; and the tone's 720 decisions (tau_in and t_ap) |
 | encoder | three-input majority, one-hot top, registered at the next edge | none |
 | window | lo and hi at the falling edge, from the rail through a lag tau_w, against its four thresholds chosen by outer | the window bench's own bisection (`benches/window.sp`); a rail step for tau_w (`benches/model_window.sp`) |
@@ -205,25 +206,90 @@ the transistors with the extracted core; the run is named under Results):
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | count at ready in the tone, model (transistors) | 14 (12) | 14 (16) | 11 (12) |
-| attenuation, model (transistors) | 45.9 (33.3) dB | 27.1 (38.4) dB | 48.1 (38.5) dB |
-| attenuation with the model's count held at the transistors' | 32.8 dB | | |
+| attenuation, model (transistors) | 47.9 (38.1) dB | 33.7 (38.7) dB | 50.9 (40.8) dB |
+| attenuation with the model's count held at the transistors' | 39.4 (38.1) dB | | |
+| rest with the model's count held at the transistors', model (transistors) | +0.9 (-0.6) mV | | |
 | SNDR, model (transistors) | 24.7 (24.7) dB | 24.5 (24.5) dB | 24.6 (24.6) dB |
-| supply power, model (transistors) | 2.01 (1.86) mW | 1.32 mW | 2.75 mW |
+| supply power, model (transistors) | 1.98 (1.83) mW | 1.30 mW | 2.70 mW |
 | wake-up from reset, model (transistors' first wake-up) | 46 (47) cycles | 58 (60) cycles | 49 (50) cycles |
-| wake-up with a held count of 16 | 60 cycles | 51 cycles | 77 cycles |
+| wake-up with a held count of 16 | 60 cycles | 51 cycles | 78 cycles |
 
-The supply charge that varies with the code comes mostly from the window comparator and the
-slices: the rail follows the converter's charge through the bleed loop's droop, the slices' current
-falls 6.7 uS a slice as the rail rises (tt), and the window's latch draws more charge the nearer the
-rail lies to one of its thresholds (718 fC a decision at 0.899 V, 714 fC at 0.905 V at tt). The
-attenuation therefore depends on where the rail rests, and so on the count at which the count
-search stops. That stop is decided by window samples within a millivolt or two of the lower inner
-threshold, in the model as on the transistors, and the model stops at other counts than the
-transistors at tt and ss_cold. The model bench therefore compares the two attenuations with the
-model's count held at the one that the transistor tone reached (12 at tt), and prints the
-free-running model's figures beside them. At ss_cold the free-running model stops at 14 with the
-rail 0.6 mV below 0.90 V, on the steep side of the window's charge curve, which gives 27.1 dB, 1.1 dB
-above the limit; the transistors stop at 16 there.
+The supply charge that varies with the code comes from the window comparator, the slices and
+paths that do not go through the rail's rest. The rail follows the converter's charge through the
+bleed loop's droop, the slices' current falls 6.7 uS a slice as the rail rises (tt), and the
+window's latch draws a little more charge the nearer the rail lies to one of its thresholds: with
+its latch tail at 1u/0.5u, 569.7 fC a decision at 0.897 V against 567.5 fC at 0.905 V with the
+outer taps at tt, where the first latch tail gave 721.9 and 714.0 fC. The attenuation therefore
+depends on where the rail rests, and so on the count at which the count search stops. That stop is
+decided by window samples within a millivolt or two of the lower inner threshold, in the model as
+on the transistors, and the model stops at other counts than the transistors at tt and ss_cold. The
+model bench therefore compares the two attenuations and rests with the model's count held at the
+one that the transistor tone reached (12 at tt), and prints the free-running model's figures
+beside them.
+
+### Attenuation at every count that can rest
+
+The count at which the loop rests decides the attenuation: at the bottom of the inner window the
+bleed carries a slice or two, the loop holds the rail loosely, and the rail follows the
+converter's charge more. The `model_corners` bench therefore runs the model's tone with the count
+held at each count from 1 to 16. A held count rests when ready rises and the window never reads the
+rail outside its outer thresholds after it (where the slice control would step the count). A count
+that does not rest as it is gets its rest point moved, as an offset of the OTA would (the model's
+`rest_shift`), by the least shift within three sigma of the OTA's and the window's mismatch with
+which it rests; the sigmas are taken at their limits, 2 and 1 mV, so the shift reaches 6.7 mV. The
+bench prints the lowest attenuation over the counts that rest, which the row
+model_attenuation_any_count holds at 26 dB or more at every corner (model, the CI run named under
+Results):
+
+| Corner | Counts that rest, attenuation (rest point moved by) | Worst |
+|---|---|---|
+| tt | 11: 31.2 dB; 12: 39.4; 13: 44.5; 14: 47.6; 15: 48.6; 16: 47.0 (-1.3 mV) | 31.2 dB at 11 |
+| ss_cold | 13: 28.8 dB (+2.1 mV); 14: 33.7; 15: 39.8; 16: 42.4 | 28.8 dB at 13 |
+| ff_hot | 9: 31.9 dB (+2.9 mV); 10: 43.8; 11: 51.0; 12: 53.5; 13: 50.4 (-0.8 mV); 14: 50.8 (-5.9 mV) | 31.9 dB at 9 |
+
+Every other count either never reaches ready or, once ready, lets the rail leave the outer window,
+where the slice control steps the count: below the lowest count in the table the slices cannot
+feed the converter with any bleed to spare, and the rail sags.
+
+`make rest-sweep` (outside CI) runs the tone bench on the kit's transistors with the extracted core
+at the counts that rest at ready at tt, and at the worst count of ss_cold and ff_hot with its rest
+point moved into the window. Each case is a copy of the project with the count held by
+`tests/cases/rest_count.patch` and the OTA's reference moved by `tests/cases/rest_shift.patch`,
+never the product, and the model's tone runs at the same count and shift on the corner's
+parameters in `tests/cases`. "Largest deviation" is the rail's largest distance from 0.90 V in the
+transistors' record, and "window outside" counts the model's cycles after ready in which the window
+read the rail outside its outer thresholds:
+
+| corner | count | rest shift | transistors: attenuation | rest | largest deviation | model: attenuation | rest | window outside | model - transistors: attenuation | rest |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 11 | +0.0 mV | 33.6 dB | -6.4 mV | 12.1 mV | 31.2 dB | -5.2 mV | 0 cycles | -2.4 dB | +1.2 mV |
+| tt | 12 | +0.0 mV | 39.1 dB | -0.5 mV | 5.9 mV | 39.4 dB | +0.9 mV | 0 cycles | +0.4 dB | +1.4 mV |
+| tt | 13 | +0.0 mV | 40.3 dB | +4.2 mV | 10.2 mV | 44.5 dB | +5.7 mV | 0 cycles | +4.1 dB | +1.5 mV |
+| tt | 14 | +0.0 mV | 39.8 dB | +8.3 mV | 14.1 mV | 47.6 dB | +10.0 mV | 0 cycles | +7.7 dB | +1.6 mV |
+| tt | 15 | +0.0 mV | 39.1 dB | +12.2 mV | 17.9 mV | 48.6 dB | +14.0 mV | 0 cycles | +9.5 dB | +1.7 mV |
+| ss_cold | 13 | +3.0 mV | 30.5 dB | -4.7 mV | 10.3 mV | 29.0 dB | -4.4 mV | 0 cycles | -1.6 dB | +0.3 mV |
+| ss_cold | 14 | +0.0 mV | 35.0 dB | -2.1 mV | 6.4 mV | 33.7 dB | -1.3 mV | 0 cycles | -1.3 dB | +0.8 mV |
+| ss_cold | 13 | +0.0 mV | 23.8 dB | -7.1 mV | 12.7 mV | 7.0 dB | -7.1 mV | 45 cycles | -16.8 dB | +0.0 mV |
+| ff_hot | 10 | +0.0 mV | 42.0 dB | -1.8 mV | 9.5 mV | 43.8 dB | -0.1 mV | 0 cycles | +1.8 dB | +1.7 mV |
+
+These cases ran on the working tree that became commit 259e5fc, each on one ngspice thread (25 to
+28 CPU minutes a case, 42 at tt's count of 11, which reached ready only after 184 cycles), and the
+table was written again with `--reuse` once the model's parameters in `tests/cases` were final.
+The row ss_cold 13 without a shift is not a rest: the rail sags past the outer threshold after
+ready (largest deviation 12.7 mV, and 45 cycles outside in the model), where the product steps the
+count up by two; it is shown because the transistors' record of it made the criterion. At ff_hot
+the worst count, 9, needs its rest point moved by about 5 mV on the transistors; the case at +5.0 mV
+stopped at 157 ns on "timestep too small" at node refp, and the case at +4.5 mV (the one in the
+Makefile), run at the lowest priority beside CI, reached signoff's 115-minute time-out with about
+20 CPU minutes done, so ff_hot's worst count has no transistor figure yet (listed in
+`signoff/pending`). Every transistor figure in the table of a count that rests is 26 dB or more; the stretch level
+of 32 dB is missed only at ss_cold's count of 13 moved by +3.0 mV (30.5 dB).
+
+The model stays within 3 dB of the transistors at tt's counts of 11 and 12 and at ss_cold, but
+gives 4.1, 7.7 and 9.5 dB more at tt's counts of 13, 14 and 15: the transistors level off at 39 to
+40 dB from a count of 12 on, about 1.2 fC RMS at the pin that does not depend on the count, and the
+model lacks whatever sets it (listed in `signoff/pending`). The model also rests 0.3 to 1.7 mV
+above the transistors at the same count.
 
 ### Full-scale range
 
@@ -356,7 +422,11 @@ extraction, which `layout/extract.tcl` writes with Magic's `ext2spice merge aggr
 the fingers of each device fold back into one instance with a multiplier. Each MOS gets
 pre_layout=0, so that the model takes the drawn junctions, and each poly resistor's body, a
 node of Magic's that only capacitors touch, gets 1e15 ohm to vss so that the operating point
-is not singular. `signoff/rind_flash.toml` names this netlist with `extracted`, and signoff checks
+is not singular. Magic writes the capacitors in another order on each run, and a capacitor's two
+nodes may come either way round, which moves the whole-IP figures by a few tenths of a dB through
+the solver's numerics, so the script puts each capacitor's nodes in order and then sorts the
+capacitors; `tests/test_layout.py` draws and extracts the core twice and compares the two netlists
+byte for byte. `signoff/rind_flash.toml` names this netlist with `extracted`, and signoff checks
 that it matches the schematic and holds Magic's capacitance.
 
 | Netlist of sa_core | MOS instances | Other devices |
@@ -576,8 +646,8 @@ Both slacks use the flow's typical RC extraction at each library corner. The flo
 | window | `benches/window.sp` | the four window thresholds, each found by bisection on a static rail inside one run, over 30 mismatch seeds |
 | loop | `benches/loop.sp` | sa_core with bias and a DC load, loop broken at the OTA output at 0.1, 3 and 8 slices of bleed, and the rest point swept from 0 to 10 slices of bleed |
 | startup | `benches/startup.sp` | bias with sa_core as its load, enable step and 10 us supply ramp, and the boost switched while the rail ramps |
-| model_corners | `python3 -m model.bench corners` | block runs of the converter, the core with the bias, the window and the slice control at the corner (`benches/model_*.sp` and the window bench), the model's parameters, and the model's tone and two wake-ups |
-| model | `python3 -m model.bench model` | the same at tt, with the tone bench's deck on the kit's transistors beside them, and the model's tone again at the transistors' count |
+| model_corners | `python3 -m model.bench corners` | block runs of the converter, the core with the bias, the window and the slice control at the corner (`benches/model_*.sp` and the window bench), the model's parameters, the model's tone and two wake-ups, and the model's tone at every count that can rest at ready |
+| model | `python3 -m model.bench model` | the same at tt but the counts, with the tone bench's deck on the kit's transistors beside them, and the model's tone again at the transistors' count, whose attenuation and rest it compares |
 | logic | `python3 -m model.logic` | the slice control's bench around the model and its reset test, on the RTL and the gate netlist (see Logic bench), at no corner |
 | flow | `bash flow/run.sh` | the slice control through the stock OpenROAD flow, timed at its slow and fast library corners (see Flow), at no corner |
 
@@ -608,10 +678,10 @@ machine of eight cores:
 
 | Bench | CPU time |
 |---|---|
-| tone, whole IP with the slice control on the kit's transistors | 43.4, 44.5 and 41.6 min at tt, ss_cold and ff_hot with the extracted core, in the CI run named under Results; 60.2, 62.4 and 59.0 min in the CI run of commit 4c03e2a; 41.6, 43.4 and 39.7 min in the CI run of commit e9052d6; 35.4, 37.3 and 33.8 min in the CI run of commit 0cb7d84; 52.2, 54.2 and 50.8 min for the same simulations in the CI run of commit 60bb0a2; 50.5, 53.2 and 49.4 min with the schematic core in the CI run of commit fb67371 |
-| wakeup, whole IP with the slice control as an event model | 9.4, 10.0 and 9.5 min with the extracted core in the CI run named under Results; 13.5, 15.0 and 13.6 min in the CI run of commit 4c03e2a; 8.5, 9.1 and 8.2 min in the CI run of commit e9052d6; 7.5, 7.6 and 7.1 min in the CI run of commit 0cb7d84; 11.6, 12.0 and 11.2 min in the CI run of commit 60bb0a2; 10.7, 11.2 and 10.7 min with the schematic core |
-| model_corners, block runs and the model at one corner | 19 min of wall time at each corner in the CI run named under Results, its runs at nice 10 beside the transistor tones, and 10 min 27 s for all three corners in the ladder fault after the spec check; 5 min 44 s of wall time and 24.3 CPU min at tt alone in `signoff sim` on the working tree of commit 50bc2c5, which cut the converter deck into four pieces run side by side, the pieces 3.8 to 5.5 min of ngspice's analysis each; before, 18 to 20 min of wall time at each corner in the CI run of commit e9052d6, of which the converter deck in one piece took 13 to 14 min (13.4, 14.0 and 13.0 CPU min) and the model's three cases a few seconds |
-| model, at tt | the transistor tone took 41.0 CPU min in the CI run named under Results, starting about 9 minutes after the tone bench's runs, and its block runs ended 10 minutes before it; 58.3 CPU min in the CI run of commit 4c03e2a, and the bench 43 min of wall time with a transistor tone of 41.7 CPU min in the CI run of commit e9052d6, the tone running beside the block runs |
+| tone, whole IP with the slice control on the kit's transistors | 38.5, 40.6 and 37.2 min at tt, ss_cold and ff_hot with the extracted core, in the CI run named under Results; 43.4, 44.5 and 41.6 min in the CI run of commit 50bc2c5; 60.2, 62.4 and 59.0 min in the CI run of commit 4c03e2a; 41.6, 43.4 and 39.7 min in the CI run of commit e9052d6; 35.4, 37.3 and 33.8 min in the CI run of commit 0cb7d84; 52.2, 54.2 and 50.8 min for the same simulations in the CI run of commit 60bb0a2; 50.5, 53.2 and 49.4 min with the schematic core in the CI run of commit fb67371 |
+| wakeup, whole IP with the slice control as an event model | 7.8, 7.9 and 7.2 min with the extracted core in the CI run named under Results; 9.4, 10.0 and 9.5 min in the CI run of commit 50bc2c5; 13.5, 15.0 and 13.6 min in the CI run of commit 4c03e2a; 8.5, 9.1 and 8.2 min in the CI run of commit e9052d6; 7.5, 7.6 and 7.1 min in the CI run of commit 0cb7d84; 11.6, 12.0 and 11.2 min in the CI run of commit 60bb0a2; 10.7, 11.2 and 10.7 min with the schematic core |
+| model_corners, block runs and the model at one corner | the model's tone at every count that can rest adds 1.5 min at each corner (about 50 runs of the model, a second or two each); 19 min of wall time at each corner in the CI run of commit 50bc2c5, its runs at nice 10 beside the transistor tones, and 10 min 27 s for all three corners in the ladder fault after the spec check; 5 min 44 s of wall time and 24.3 CPU min at tt alone in `signoff sim` on the working tree of commit 50bc2c5, which cut the converter deck into four pieces run side by side, the pieces 3.8 to 5.5 min of ngspice's analysis each; before, 18 to 20 min of wall time at each corner in the CI run of commit e9052d6, of which the converter deck in one piece took 13 to 14 min (13.4, 14.0 and 13.0 CPU min) and the model's three cases a few seconds |
+| model, at tt | the transistor tone took 38.5 CPU min in the CI run named under Results; 41.0 CPU min in the CI run of commit 50bc2c5, starting about 9 minutes after the tone bench's runs, and its block runs ended 10 minutes before it; 58.3 CPU min in the CI run of commit 4c03e2a, and the bench 43 min of wall time with a transistor tone of 41.7 CPU min in the CI run of commit e9052d6, the tone running beside the block runs |
 | offset, one seed | 17 s |
 | window, one seed of four thresholds | about 20 s |
 | loop | 5 s |
@@ -627,8 +697,10 @@ wake-up (CI runs of commits 60bb0a2 and fb67371), within the tenth that the merg
 meant to keep. The tone has 2,633 transistors, of which the slice control's kit cells are 1,442, and
 device evaluation takes about 91% of its time. A leaner gate netlist was sought and not found: the
 28 flip-flops are 896 of the slice control's transistors, and the best synthesis script saved 1.8%
-(see `doc/design_notes.md`). CI prints nproc, its wall time and its total CPU time at its end: 62 min
-34 s and 418.6 CPU minutes on eight cores for commit 50bc2c5 (spec check 51 min 26 s, faults 10 min
+(see `doc/design_notes.md`). CI prints nproc, its wall time and its total CPU time at its end: 60 min
+34 s and 413.2 CPU minutes on eight cores for commit 523728a (spec check 46 min 53 s, faults 12 min
+56 s; tone 38.5, 40.6 and 37.2 CPU min, wake-up 7.8, 7.9 and 7.2, the model bench's transistor tone
+38.5); 62 min 34 s and 418.6 CPU minutes for commit 50bc2c5 (spec check 51 min 26 s, faults 10 min
 27 s), and 63 min 48 s and 426.0 CPU minutes for commit aa4adf3 (spec check 51 min 25 s, faults
 11 min 46 s; tone 42.8, 45.8 and 41.4 CPU min, wake-up 8.8, 9.0 and 8.7, the model bench's
 transistor tone 43.4); 123 min 6 s and 591.8 CPU minutes for commit 4c03e2a, with the logic bench, the flow and the
