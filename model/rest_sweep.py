@@ -13,6 +13,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -28,12 +29,17 @@ SHIFT_PATCH = ROOT / "tests" / "cases" / "rest_shift.patch"
 BUILT = ["netlist/ladder.spice", "netlist/comparator.spice", "netlist/encoder.spice", "netlist/sa_core.spice",
          "netlist/window.spice", "netlist/bias.spice", "netlist/clock.spice", "layout/sa_core.gds",
          "layout/sa_core_merged.spice"]
-SUPPLY = {"tt": 1.2, "ss_cold": 1.14, "ff_hot": 1.32}
-REFERENCES = {"vrefp": 0.75, "vrefn": 0.45, "vcm": 0.6}
+LIMITS = ROOT / "signoff" / "rind_flash.limits.toml"
 FIGURES = ("attenuation_db", "rail_rest_mv", "rail_deviation_mv", "count_at_ready", "count_steps",
            "supply_charge_rms_fc")
 RESISTOR = re.compile(r"^XR(TOP|BOT\d+) \S+ \S+ \S+ rppd w=(\S+) l=(\S+) ", re.M)
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+
+def corners():
+    """Each corner's supply and references, from the specification's limits."""
+    table = tomllib.loads(LIMITS.read_text())
+    return {corner["name"]: dict(corner.get("params", {}), vdd=corner["vdd"]) for corner in table["corner"]}
 
 
 def level(count):
@@ -98,21 +104,21 @@ def transistor(case, corner, count, shift_mv, reuse=False):
                                      "--out", str(out)], cwd=copy, stdout=log, stderr=subprocess.STDOUT)
     # signoff sim also exits non-zero when a row of the tone misses its limit, which the table shows
     post = out / "spec" / "tone" / corner / "post.log"
-    if not post.is_file() or "Error" in post.read_text():
+    text = post.read_text() if post.is_file() else "Error: no post.log"
+    if "Error" in text:
         raise MeasurementError(f"{corner}:{count}: the tone bench failed (exit "
                                f"{'not run' if result is None else result.returncode}); see {case / 'sim.log'}")
-    figures = {name: float(value) for name, value in FIGURE.findall(post.read_text())}
+    figures = {name: float(value) for name, value in FIGURE.findall(text)}
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise MeasurementError(f"{corner}:{count}: {post} has no {', '.join(missing)}")
     return figures
 
 
-def model(case, corner, count, shift_mv):
+def model(case, corner, count, shift_mv, supply):
     """The model's tone at the same held count and shift, on the corner's parameters."""
     folder = (case / "model").resolve()
     image = compile_model(folder, ROOT / "tests" / "cases" / f"logic_{corner}.par")
-    supply = dict(REFERENCES, vdd=SUPPLY[corner])
     return held_tone(image, folder, supply, count, shift_mv)
 
 
@@ -124,6 +130,7 @@ def main():
                         help="read the tone records left by an earlier run of the same commit instead of running them")
     options = parser.parse_args()
     out = Path(options.out).resolve()
+    supplies = corners()
     cases = []
     for text in options.cases:
         fields = text.split(":")
@@ -131,15 +138,16 @@ def main():
             corner, count, shift = fields[0], int(fields[1]), float(fields[2]) if len(fields) == 3 else 0.0
         except (IndexError, ValueError):
             parser.error(f"{text}: give corner:count or corner:count:shift")
-        if corner not in SUPPLY or len(fields) > 3:
-            parser.error(f"{text}: give corner:count or corner:count:shift with a corner of {', '.join(SUPPLY)}")
+        if corner not in supplies or len(fields) > 3:
+            parser.error(f"{text}: give corner:count or corner:count:shift with a corner of {', '.join(supplies)}")
         cases.append((corner, count, shift))
 
     def run(item):
         corner, count, shift = item
         case = out / (f"{corner}-{count}" + (f"-shift{shift:+.1f}" if shift else ""))
         case.mkdir(parents=True, exist_ok=True)
-        return transistor(case, corner, count, shift, options.reuse), model(case, corner, count, shift)
+        return (transistor(case, corner, count, shift, options.reuse),
+                model(case, corner, count, shift, supplies[corner]))
 
     failed = False
     lines = ["| corner | count | rest shift | transistors: attenuation | rest | largest deviation | "

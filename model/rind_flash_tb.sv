@@ -112,18 +112,18 @@ module rind_flash_tb #(
 
   initial #10000 en = 1'b1;
 
-  // Record each cycle at its falling edge
-  // en and vin are those at the rising edge, ready, the code and the charges those that the edge
-  // has just registered, the rail that at the falling edge, where the window samples it, and the
-  // deviation the largest distance of the rail from 0.90 V since the last record.
-  int edge_count = 0, ready_edge = -1;
-
   // Cycles after ready in which the window reads the rail outside its outer thresholds
   // With the count held, these are the cycles in which the slice control would have stepped it.
   int outside = 0;
   always @(posedge clk)
     if (ready && (dut.lo || dut.hi))
       outside = outside + 1;
+
+  // Record each cycle at its falling edge
+  // en and vin are those at the rising edge, ready, the code and the charges those that the edge
+  // has just registered, the rail that at the falling edge, where the window samples it, and the
+  // deviation the largest distance of the rail from 0.90 V since the last record.
+  int edge_count = 0, ready_edge = -1;
   real vin_edge;
   logic en_edge;
 
