@@ -103,6 +103,8 @@ schematic runs through `signoff sim` unless a note says otherwise.
 | Failure | Cause | Fix |
 |---|---|---|
 | Loop bench drove the bleed the wrong way | The converter load's sign was inverted | Load current drawn from the rail |
+| The rest sweep's tone at tt's count of 11 ended on "the record holds 36 edges after ready, 130 are needed" | With the count held at the bottom of the window the rail drained into the inner window slowly, and ready rose after 184 cycles, near the tone bench's 1.1 us stop time | The rest sweep's patch lets the copy's tone bench run to 3 us; the product's bench keeps 1.1 us |
+| The rest sweep's tone at ff_hot's count of 9 with the rest point moved by +5.0 mV stopped at 157 ns on "timestep too small" at node refp | Not examined: the same node as the window bench's and the loosened tone's failures | Not fixed: the case at +4.5 mV is in the Makefile, and its run reached signoff's time-out at the lowest priority beside CI; listed in `signoff/pending` |
 | Tone measurement accepted inverted codes one cycle late | At 63/128 of the clock an inverted previous sample equals the true sample 79 ps later, which the fitted aperture absorbs | Latency is fixed at the capturing edge, and the wake-up bench compares its DC code with an ideal quantizer |
 | The tone at ff_hot stopped one cycle after ready with no record | The bench timer that holds itself on once ready has risen had a second operating point near 1 MV, which the solver found at ff_hot | `.ic v(since)=0` starts the timer at zero |
 | The first wake-up bench stopped on `v(tail): no such node` | A `stop when` condition reads only saved vectors, and the timer nodes were not saved | The timers are in the `.save` lists |
